@@ -1,0 +1,29 @@
+# ============================================================================
+# Makefile                 javel-quartz build, benches and user commands
+# ============================================================================
+
+ROOT    := $(abspath .)
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    = xo_bias xo_dac xo_pierce xo_loadcap xo_detector xo_squarer
+
+export PDK_ROOT ?= /opt/pdk
+
+# ----------------------------------------------------------------------------
+# Leaf cell netlists from xschem
+# ----------------------------------------------------------------------------
+NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.PHONY: all netlists
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# A missing ~/.xschem folder makes some xschem runs exit 1 with no netlist.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $<
+	@test -s $@
+
+-include mk/*.mk

@@ -1,0 +1,174 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {xo_detector          amplitude detector, valley against mean} 0 -1160 0 0 0.5 0.5 {}
+T {Local PMOS bias. MNB 0.5/8 on DBIAS sinks 2.1 nA through MNBS into the 1/4 diode MPD. MPU holds PB at VDD while EN is low, so every source is off.} 0 -1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -860 0 0 {name=MNB W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -890 0 0 {name=lMNBt lab=BS}
+C {lab_pin.sym} -20 -860 0 0 {name=lMNBg lab=DBIAS}
+C {lab_pin.sym} 20 -830 0 0 {name=lMNBb2 lab=VSS}
+C {lab_pin.sym} 20 -860 0 0 {name=lMNBk lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -960 0 0 {name=MNBS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -990 0 0 {name=lMNBSt lab=PB}
+C {lab_pin.sym} -20 -960 0 0 {name=lMNBSg lab=EN}
+C {lab_pin.sym} 20 -930 0 0 {name=lMNBSb2 lab=BS}
+C {lab_pin.sym} 20 -960 0 0 {name=lMNBSk lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1040 0 0 {name=MPD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1070 0 0 {name=lMPDt lab=VDD}
+C {lab_pin.sym} -20 -1040 0 0 {name=lMPDg lab=PB}
+C {lab_pin.sym} 20 -1010 0 0 {name=lMPDb2 lab=PB}
+C {lab_pin.sym} 20 -1040 0 0 {name=lMPDk lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -1040 0 0 {name=MPU W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 -1070 0 0 {name=lMPUt lab=VDD}
+C {lab_pin.sym} 130 -1040 0 0 {name=lMPUg lab=EN}
+C {lab_pin.sym} 170 -1010 0 0 {name=lMPUb2 lab=PB}
+C {lab_pin.sym} 170 -1040 0 0 {name=lMPUk lab=VDD}
+T {Valley follower. MV 0.42/4 with its body on its source carries 2.1 nA from four 1/16 sources, so its current density is 38 times that of MM.} 400 -1100 0 0 0.25 0.25 {}
+T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys.} 400 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=MPV[3:0] W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -1030 0 0 {name=lMPV30t lab=VDD}
+C {lab_pin.sym} 440 -1000 0 0 {name=lMPV30g lab=PB}
+C {lab_pin.sym} 480 -970 0 0 {name=lMPV30b2 lab=VV}
+C {lab_pin.sym} 480 -1000 0 0 {name=lMPV30k lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -860 0 0 {name=MV W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -890 0 0 {name=lMVt lab=VV}
+C {lab_pin.sym} 440 -860 0 0 {name=lMVg lab=XI}
+C {lab_pin.sym} 480 -830 0 0 {name=lMVb2 lab=VSS}
+C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
+C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
+T {Mean of XI. MR1 and MR2 are diode-connected PMOS back to back, an odd pseudo-resistor of many GOhm that does not rectify the swing. CM 1 pF.} 800 -1100 0 0 0.25 0.25 {}
+T {Mean follower. MM 4/4 from one 1/16 source, kept small because its gate leakage offsets XM through the pseudo-resistor. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -1000 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -1030 0 0 {name=lMR1t lab=XI}
+C {lab_pin.sym} 840 -1000 0 0 {name=lMR1g lab=N}
+C {lab_pin.sym} 880 -970 0 0 {name=lMR1b2 lab=N}
+C {lab_pin.sym} 880 -1000 0 0 {name=lMR1k lab=XI}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -1000 0 0 {name=MR2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -1030 0 0 {name=lMR2t lab=XM}
+C {lab_pin.sym} 980 -1000 0 0 {name=lMR2g lab=N}
+C {lab_pin.sym} 1020 -970 0 0 {name=lMR2b2 lab=N}
+C {lab_pin.sym} 1020 -1000 0 0 {name=lMR2k lab=XM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -1000 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 -1030 0 0 {name=lcma lab=XM}
+C {lab_pin.sym} 1140 -970 0 0 {name=lcmb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -860 0 0 {name=MPM W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -890 0 0 {name=lMPMt lab=VDD}
+C {lab_pin.sym} 840 -860 0 0 {name=lMPMg lab=PB}
+C {lab_pin.sym} 880 -830 0 0 {name=lMPMb2 lab=VM}
+C {lab_pin.sym} 880 -860 0 0 {name=lMPMk lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -760 0 0 {name=MM W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -790 0 0 {name=lMMt lab=VM}
+C {lab_pin.sym} 840 -760 0 0 {name=lMMg lab=XM}
+C {lab_pin.sym} 880 -730 0 0 {name=lMMb2 lab=VSS}
+C {lab_pin.sym} 880 -760 0 0 {name=lMMk lab=VM}
+T {Five-transistor comparator with NMOS inputs, which sit near 1 V. The mirror diode is eleven 1/4 units against one and MN2 is four 4/2 units against one, so OUT rises once Vm - Vv exceeds nUT ln(44).} 0 -660 0 0 0.25 0.25 {}
+T {Tail 1/4 on DBIAS, 8.5 nA, through the EN switch MNS.} 0 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MP1[10:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -590 0 0 {name=lMP150t lab=VDD}
+C {lab_pin.sym} -20 -560 0 0 {name=lMP150g lab=MD}
+C {lab_pin.sym} 20 -530 0 0 {name=lMP150b2 lab=MD}
+C {lab_pin.sym} 20 -560 0 0 {name=lMP150k lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MP2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -590 0 0 {name=lMP2t lab=VDD}
+C {lab_pin.sym} 180 -560 0 0 {name=lMP2g lab=MD}
+C {lab_pin.sym} 220 -530 0 0 {name=lMP2b2 lab=OUT}
+C {lab_pin.sym} 220 -560 0 0 {name=lMP2k lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -440 0 0 {name=MN1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 0 {name=lMN1t lab=MD}
+C {lab_pin.sym} -20 -440 0 0 {name=lMN1g lab=VM}
+C {lab_pin.sym} 20 -410 0 0 {name=lMN1b2 lab=TAIL}
+C {lab_pin.sym} 20 -440 0 0 {name=lMN1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=MN2[3:0] W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 0 {name=lMN2t lab=OUT}
+C {lab_pin.sym} 180 -440 0 0 {name=lMN2g lab=VV}
+C {lab_pin.sym} 220 -410 0 0 {name=lMN2b2 lab=TAIL}
+C {lab_pin.sym} 220 -440 0 0 {name=lMN2k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -320 0 0 {name=MNS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -350 0 0 {name=lMNSt lab=TAIL}
+C {lab_pin.sym} 80 -320 0 0 {name=lMNSg lab=EN}
+C {lab_pin.sym} 120 -290 0 0 {name=lMNSb2 lab=TS}
+C {lab_pin.sym} 120 -320 0 0 {name=lMNSk lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MNT W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -250 0 0 {name=lMNTt lab=TS}
+C {lab_pin.sym} 80 -220 0 0 {name=lMNTg lab=DBIAS}
+C {lab_pin.sym} 120 -190 0 0 {name=lMNTb2 lab=VSS}
+C {lab_pin.sym} 120 -220 0 0 {name=lMNTk lab=VSS}
+T {Current-starved inverter on PB and DBIAS limits the crowbar current to 2 nA while OUT moves slowly through the threshold.} 500 -660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -560 0 0 {name=MSP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -590 0 0 {name=lMSPt lab=VDD}
+C {lab_pin.sym} 540 -560 0 0 {name=lMSPg lab=PB}
+C {lab_pin.sym} 580 -530 0 0 {name=lMSPb2 lab=SP}
+C {lab_pin.sym} 580 -560 0 0 {name=lMSPk lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -460 0 0 {name=MIP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -490 0 0 {name=lMIPt lab=SP}
+C {lab_pin.sym} 540 -460 0 0 {name=lMIPg lab=OUT}
+C {lab_pin.sym} 580 -430 0 0 {name=lMIPb2 lab=O1}
+C {lab_pin.sym} 580 -460 0 0 {name=lMIPk lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -360 0 0 {name=MIN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -390 0 0 {name=lMINt lab=O1}
+C {lab_pin.sym} 540 -360 0 0 {name=lMINg lab=OUT}
+C {lab_pin.sym} 580 -330 0 0 {name=lMINb2 lab=SN}
+C {lab_pin.sym} 580 -360 0 0 {name=lMINk lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=MSN W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -290 0 0 {name=lMSNt lab=SN}
+C {lab_pin.sym} 540 -260 0 0 {name=lMSNg lab=DBIAS}
+C {lab_pin.sym} 580 -230 0 0 {name=lMSNb2 lab=VSS}
+C {lab_pin.sym} 580 -260 0 0 {name=lMSNk lab=VSS}
+T {AMP_OK = OUT and EN, as NOR(O1, ENB) of 0.42/1 devices. It is low whenever the detector is off or unbiased.} 900 -660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -560 0 0 {name=MAP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -590 0 0 {name=lMAP1t lab=VDD}
+C {lab_pin.sym} 940 -560 0 0 {name=lMAP1g lab=O1}
+C {lab_pin.sym} 980 -530 0 0 {name=lMAP1b2 lab=Y1}
+C {lab_pin.sym} 980 -560 0 0 {name=lMAP1k lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -460 0 0 {name=MAP2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -490 0 0 {name=lMAP2t lab=Y1}
+C {lab_pin.sym} 940 -460 0 0 {name=lMAP2g lab=ENB}
+C {lab_pin.sym} 980 -430 0 0 {name=lMAP2b2 lab=AMP_OK}
+C {lab_pin.sym} 980 -460 0 0 {name=lMAP2k lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -340 0 0 {name=MAN1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -370 0 0 {name=lMAN1t lab=AMP_OK}
+C {lab_pin.sym} 940 -340 0 0 {name=lMAN1g lab=O1}
+C {lab_pin.sym} 980 -310 0 0 {name=lMAN1b2 lab=VSS}
+C {lab_pin.sym} 980 -340 0 0 {name=lMAN1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -340 0 0 {name=MAN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -370 0 0 {name=lMAN2t lab=AMP_OK}
+C {lab_pin.sym} 1080 -340 0 0 {name=lMAN2g lab=ENB}
+C {lab_pin.sym} 1120 -310 0 0 {name=lMAN2b2 lab=VSS}
+C {lab_pin.sym} 1120 -340 0 0 {name=lMAN2k lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=MEP W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -590 0 0 {name=lMEPt lab=VDD}
+C {lab_pin.sym} 1280 -560 0 0 {name=lMEPg lab=EN}
+C {lab_pin.sym} 1320 -530 0 0 {name=lMEPb2 lab=ENB}
+C {lab_pin.sym} 1320 -560 0 0 {name=lMEPk lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -440 0 0 {name=MEN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -470 0 0 {name=lMENt lab=ENB}
+C {lab_pin.sym} 1280 -440 0 0 {name=lMENg lab=EN}
+C {lab_pin.sym} 1320 -410 0 0 {name=lMENb2 lab=VSS}
+C {lab_pin.sym} 1320 -440 0 0 {name=lMENk lab=VSS}
+T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT and O1 2 fF.} 1300 -260 0 0 0.25 0.25 {}
+C {capa.sym} 1300 -160 0 0 {name=CWXI m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 -190 0 0 {name=lwXIa lab=XI}
+C {lab_pin.sym} 1300 -130 0 0 {name=lwXIb lab=VSS}
+C {capa.sym} 1400 -160 0 0 {name=CWVV m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 -190 0 0 {name=lwVVa lab=VV}
+C {lab_pin.sym} 1400 -130 0 0 {name=lwVVb lab=VSS}
+C {capa.sym} 1500 -160 0 0 {name=CWVM m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 -190 0 0 {name=lwVMa lab=VM}
+C {lab_pin.sym} 1500 -130 0 0 {name=lwVMb lab=VSS}
+C {capa.sym} 1600 -160 0 0 {name=CWOUT m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 -190 0 0 {name=lwOUTa lab=OUT}
+C {lab_pin.sym} 1600 -130 0 0 {name=lwOUTb lab=VSS}
+C {capa.sym} 1700 -160 0 0 {name=CWO1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1700 -190 0 0 {name=lwO1a lab=O1}
+C {lab_pin.sym} 1700 -130 0 0 {name=lwO1b lab=VSS}
+C {iopin.sym} 1700 -1100 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} 1700 -1070 0 0 {name=pVSS lab=VSS}
+C {ipin.sym} 1700 -1040 0 0 {name=pXI lab=XI}
+C {ipin.sym} 1700 -1010 0 0 {name=pEN lab=EN}
+C {ipin.sym} 1700 -980 0 0 {name=pDBIAS lab=DBIAS}
+C {opin.sym} 1700 -950 0 0 {name=pAMP_OK lab=AMP_OK}
