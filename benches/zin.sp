@@ -50,7 +50,7 @@ xb1   c1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xb2   c2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
 xb3   c3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 
-xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake xo_analog
+xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake reset_n xo_analog
 xclk  clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_1
 xamp  amp_ok 0 0 vdd vdd amp_b sky130_fd_sc_hd__buf_1
 xawk  awake 0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1

@@ -34,6 +34,19 @@ def load_capacitance(z, frequency=F_NOMINAL, c0=C0_TOTAL):
     return -1 / (2 * math.pi * frequency * z.imag) - c0
 
 
+def zero_crossing(frequency, reactance):
+    """Frequency where the reactance changes sign, by linear interpolation."""
+    frequency = np.asarray(frequency, dtype=float)
+    reactance = np.asarray(reactance, dtype=float)
+    change = np.nonzero(np.sign(reactance[:-1]) != np.sign(reactance[1:]))[0]
+    if len(change) != 1:
+        raise MeasurementError(f"reactance changes sign {len(change)} times, expected once")
+    i = change[0]
+    f0, f1 = frequency[i], frequency[i + 1]
+    x0, x1 = reactance[i], reactance[i + 1]
+    return f0 - x0 * (f1 - f0) / (x1 - x0)
+
+
 def supply_shift(cl_low_supply, cl_high_supply, cm=CM_CRYSTAL, c0=C0_TOTAL):
     """Frequency shift in ppm, (Cm/2) (1/(C0 + CL,1.62 V) - 1/(C0 + CL,1.98 V))."""
     return 1e6 * cm / 2 * (1 / (c0 + cl_low_supply) - 1 / (c0 + cl_high_supply))

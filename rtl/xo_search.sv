@@ -32,8 +32,8 @@ module xo_search (
     // ------------------------------------------------------------------------
 
     // reset_n_synced clears every state flop as soon as reset_n falls, but
-    // rises only on the second clock edge after release, so no state flop
-    // sees reset_n itself leave its recovery window.
+    // rises only on the second clock edge after release, so the state flops
+    // never see a release close to a clock edge.
     logic [1:0] reset_stage;
     logic       reset_n_synced;
 
@@ -133,6 +133,8 @@ module xo_search (
                     else
                         search_code <= code_up;
 
+                // HOLD never reaches an interval end, so only unused
+                // encodings land here.
                 default: begin
                     state       <= BLANK;
                     search_code <= CODE_MAX;

@@ -1,0 +1,83 @@
+# ============================================================================
+# search_run.py            code sequence and clock of the search run
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quartz.waveform import MeasurementError, clock_figures, crossings, read_columns
+
+FLOOR_CODE    = 2
+START_CODE    = 15
+SETTLE_GUARD  = 3          # periods skipped after SETTLED before the window
+
+
+def code_trace(bits, level):
+    """Code at each time point from its four bit waveforms, least significant first."""
+    code = np.zeros(bits[0].shape, dtype=int)
+    for weight, bit in enumerate(bits):
+        code += (bit > level).astype(int) << weight
+    return code
+
+
+def sequence(code):
+    """Successive distinct codes, with glitches shorter than one sample pair dropped."""
+    steps = [int(code[0])]
+    for value in code[1:]:
+        if value != steps[-1]:
+            steps.append(int(value))
+    return steps
+
+
+def run_figures(time, clock, bits, settled, level):
+    code = code_trace(bits, level)
+    steps = sequence(code)
+    rises = crossings(time, settled, level, rising=True)
+    figures = {
+        "settled_code":   int(code[-1]),
+        "code_changes":   len(steps) - 1,
+        "settled_ms":     1e3 * rises[0] if len(rises) else -1.0,
+    }
+
+    # the run holds only if the code stepped from 15 down to the floor and SETTLED rose there
+    descent = [c for c in steps if c != 0]
+    if START_CODE not in descent or descent[-1] != FLOOR_CODE or not len(rises):
+        raise MeasurementError(f"no completed search: codes {steps}, SETTLED rises {len(rises)}")
+    start = descent.index(START_CODE)
+    walk = descent[start:]
+    if any(b != a - 1 for a, b in zip(walk, walk[1:])):
+        raise MeasurementError(f"code did not step down one at a time: {walk}")
+    if np.any(code[time >= rises[0]] != FLOOR_CODE):
+        raise MeasurementError("code moved after SETTLED")
+
+    period = 1 / 32768
+    clock_result = clock_figures(time, clock, level, start=rises[0] + SETTLE_GUARD * period)
+    figures["freq_error_ppm"] = clock_result["freq_error_ppm"]
+    figures["duty_pct"] = clock_result["duty_pct"]
+    figures["window_periods"] = clock_result["periods"]
+    return figures, steps
+
+
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    name = arguments[0] if arguments else "run.data"
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        columns = read_columns(folder / name, 9)
+        time, clock = columns[0], columns[1]
+        bits, settled = columns[2:6], columns[6]
+        figures, steps = run_figures(time, clock, bits, settled, supply / 2)
+    except MeasurementError as error:
+        print(f"run: {error}", file=sys.stderr)
+        return 1
+    print("code_sequence: " + " ".join(str(c) for c in steps))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,91 @@
+# ============================================================================
+# waveform.py              clock frequency, duty and period deviation
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+F_NOMINAL = 32768.0
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_columns(path, count):
+    """Time and signal columns written by ngspice wrdata with a single scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no transient output")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != count or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: expected {count} finite columns, found shape {data.shape}")
+    return data.T
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where the signal crosses a level, by linear interpolation."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
+    """Frequency error, duty cycle and peak-to-peak period from rising and falling edges."""
+    window = time >= start
+    time, clock = time[window], clock[window]
+    rising = crossings(time, clock, level, rising=True)
+    falling = crossings(time, clock, level, rising=False)
+    if len(rising) < minimum_periods + 1:
+        raise MeasurementError(f"{len(rising)} rising edges after {start * 1e3:.3f} ms, "
+                               f"need {minimum_periods + 1}")
+    periods = np.diff(rising)
+    span = rising[-1] - rising[0]
+    frequency = (len(rising) - 1) / span
+
+    # high time of each whole period, from its rising edge to the next falling edge
+    high = []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if len(inside) != 1:
+            raise MeasurementError(f"period at {begin * 1e3:.4f} ms has {len(inside)} falling edges")
+        high.append(inside[0] - begin)
+    duty = 100 * np.sum(high) / np.sum(periods)
+
+    return {
+        "freq_error_ppm": 1e6 * (frequency / F_NOMINAL - 1),
+        "duty_pct":       duty,
+        "period_pp_ns":   1e9 * (periods.max() - periods.min()),
+        "periods":        len(periods),
+    }
+
+
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    name = arguments[0] if arguments else "clock.data"
+    start = float(arguments[1]) if len(arguments) > 1 else 0.0
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        time, clock = read_columns(folder / name, 2)
+        result = clock_figures(time, clock, supply / 2, start)
+    except MeasurementError as error:
+        print(f"waveform: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
