@@ -64,9 +64,7 @@ xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 set num_threads=1
 save clk_b xi xo
 tran 50n 6.3m 0 50n
-wrdata clock.data clk_b
-let xi_mean = mean(v(xi))
-let xo_mean = mean(v(xo))
-echo "xi_mean_mv = $&xi_mean"
+set wr_singlescale
+wrdata clock.data clk_b xi xo
 .endc
 .end

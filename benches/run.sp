@@ -48,8 +48,8 @@ set num_threads=1
 * d_cosim opens its library by a path relative to the project root
 shell ln -sfn $ROOT/build build
 set wr_singlescale
-save clk code0 code1 code2 code3 settled det_en amp_ok
+save clk xi xo code0 code1 code2 code3 settled det_en amp_ok
 tran 50n 17m 0 50n
-wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok
+wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok xi xo
 .endc
 .end

@@ -13,6 +13,7 @@ from quartz.waveform import MeasurementError, clock_figures, crossings, read_col
 FLOOR_CODE    = 2
 START_CODE    = 15
 SETTLE_GUARD  = 3          # periods skipped after SETTLED before the window
+COLUMNS       = 11         # time clk code0-3 settled det_en amp_ok xi xo
 
 
 def code_trace(bits, level):
@@ -42,15 +43,20 @@ def run_figures(time, clock, bits, settled, level):
         "settled_ms":     1e3 * rises[0] if len(rises) else -1.0,
     }
 
-    # the run holds only if the code stepped from 15 down to the floor and SETTLED rose there
-    descent = [c for c in steps if c != 0]
-    if START_CODE not in descent or descent[-1] != FLOOR_CODE or not len(rises):
+    # the run holds only if the code left 15 one step at a time and SETTLED rose there
+    walk = [c for c in steps if c != 0]
+    if START_CODE not in walk or not len(rises):
         raise MeasurementError(f"no completed search: codes {steps}, SETTLED rises {len(rises)}")
-    start = descent.index(START_CODE)
-    walk = descent[start:]
-    if any(b != a - 1 for a, b in zip(walk, walk[1:])):
-        raise MeasurementError(f"code did not step down one at a time: {walk}")
-    if np.any(code[time >= rises[0]] != FLOOR_CODE):
+    walk = walk[walk.index(START_CODE):]
+    if len(walk) < 2 or min(walk) < FLOOR_CODE:
+        raise MeasurementError(f"code never left {START_CODE} or fell below the floor: {walk}")
+    if any(abs(b - a) != 1 for a, b in zip(walk, walk[1:])):
+        raise MeasurementError(f"code did not step one at a time: {walk}")
+
+    # a search ends at the floor or after a climb, never part way down
+    if walk[-1] != FLOOR_CODE and walk[-2] != walk[-1] - 1:
+        raise MeasurementError(f"no completed search: settled part way down at {walk[-1]}")
+    if np.any(code[time >= rises[0]] != walk[-1]):
         raise MeasurementError("code moved after SETTLED")
 
     period = 1 / 32768
@@ -66,7 +72,7 @@ def main(arguments):
     name = arguments[0] if arguments else "run.data"
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        columns = read_columns(folder / name, 9)
+        columns = read_columns(folder / name, COLUMNS)
         time, clock = columns[0], columns[1]
         bits, settled = columns[2:6], columns[6]
         figures, steps = run_figures(time, clock, bits, settled, supply / 2)

@@ -71,14 +71,26 @@ def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
     }
 
 
+def pin_figures(time, xi, xo, start):
+    """Gate amplitude and the XI-XO mean offset over the window, time-weighted."""
+    window = time >= start
+    time, xi, xo = time[window], xi[window], xo[window]
+    span = time[-1] - time[0]
+    return {
+        "amplitude_mv":   1e3 * (xi.max() - xi.min()) / 2,
+        "mean_offset_mv": 1e3 * np.trapezoid(xi - xo, time) / span,
+    }
+
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     name = arguments[0] if arguments else "clock.data"
     start = float(arguments[1]) if len(arguments) > 1 else 0.0
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        time, clock = read_columns(folder / name, 2)
+        time, clock, xi, xo = read_columns(folder / name, 4)
         result = clock_figures(time, clock, supply / 2, start)
+        result.update(pin_figures(time, xi, xo, start))
     except MeasurementError as error:
         print(f"waveform: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,72 @@
+* ripple: whole circuit with 30 mV of 1 MHz square ripple on its supply
+* ============================================================================
+* ripple.sp                period deviation under supply ripple
+* ============================================================================
+* Start: the crystal's motional current at its peak for a gate amplitude of
+* 270 mV, every capacitor uncharged, the circuit at its DC operating point
+* with EN high. The pin DC settles through Rfb, so the window opens after
+* 5 ms (3 Rfb C1) and holds 40 periods. Steps of at most 50 ns. The ripple is
+* a 30 mV peak-to-peak square about {vdd} at 1 MHz with 2 ns edges, behind the
+* 2 Ohm source resistance, from 4.5 ms.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/netlist/xo_bias.spice
+.include ../build/netlist/xo_dac.spice
+.include ../build/netlist/xo_pierce.spice
+.include ../build/netlist/xo_loadcap.spice
+.include ../build/netlist/xo_detector.spice
+.include ../build/netlist/xo_squarer.spice
+.include ../spice/xo_core.spice
+.include ../spice/xo_analog.spice
+.include crystal.spice
+
+.param vdd=1.8
+.param code=4
+.param amplitude=0.27
+.param bit0={code - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8)}
+.options reltol=1e-4 trtol=1
+
+* ----------------------------------------------------------------------------
+* Rippled supply, enable and code pins through kit buffers
+* ----------------------------------------------------------------------------
+vsup  vdd_s  0     pulse({vdd-0.015} {vdd+0.015} 4.5m 2n 2n 498n 1u)
+rsup  vdd_s  vdd   2
+ven   en_s   0     {vdd}
+ren   en_s   en    10k
+vdet  det_s  0     0
+rdet  det_s  det_a 10k
+vc0   c0_s   0     {vdd*bit0}
+vc1   c1_s   0     {vdd*bit1}
+vc2   c2_s   0     {vdd*bit2}
+vc3   c3_s   0     {vdd*bit3}
+rc0   c0_s   c0_a  10k
+rc1   c1_s   c1_a  10k
+rc2   c2_s   c2_a  10k
+rc3   c3_s   c3_a  10k
+xb0   c0_a  0 0 vdd vdd code0  sky130_fd_sc_hd__buf_1
+xb1   c1_a  0 0 vdd vdd code1  sky130_fd_sc_hd__buf_1
+xb2   c2_a  0 0 vdd vdd code2  sky130_fd_sc_hd__buf_1
+xb3   c3_a  0 0 vdd vdd code3  sky130_fd_sc_hd__buf_1
+xbd   det_a 0 0 vdd vdd det    sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Circuit, crystal and the logic's input buffers as loads
+* ----------------------------------------------------------------------------
+xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake reset_n xo_analog
+xxtal xi xo 0 crystal ag={amplitude}
+xclk  clk    0 0 vdd vdd clk_b   sky130_fd_sc_hd__buf_1
+xamp  amp_ok 0 0 vdd vdd amp_b   sky130_fd_sc_hd__buf_1
+xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save clk_b xi xo
+tran 50n 6.3m 0 50n
+set wr_singlescale
+wrdata ripple.data clk_b xi xo
+.endc
+.end
