@@ -27,3 +27,21 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 -include mk/*.mk
+
+# ----------------------------------------------------------------------------
+# User commands
+# ----------------------------------------------------------------------------
+.PHONY: crystal zin run test
+
+crystal:
+	$(PYTHON) -m quartz.crystal $(if $(RS),RS=$(RS)) $(if $(Q),Q=$(Q)) \
+	    $(if $(C0),C0=$(C0)) $(if $(CL),CL=$(CL))
+
+zin: netlists
+	$(PYTHON) -m quartz.deck zin $(if $(CODE),CODE=$(CODE)) $(if $(CORNER),CORNER=$(CORNER))
+
+run: netlists cosim
+	$(PYTHON) -m quartz.deck run $(if $(CORNER),CORNER=$(CORNER))
+
+test: netlists cosim
+	$(PYTHON) -m pytest -q tests

@@ -115,9 +115,9 @@ T {MS0 enable, keeps the injector off while disabled} 60 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MS1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l67 sig_type=std_logic lab=ST1}
 C {lab_pin.sym} -20 250 0 0 {name=l68 sig_type=std_logic lab=SENSEB}
-C {lab_pin.sym} 20 280 0 0 {name=l69 sig_type=std_logic lab=NCAS}
+C {lab_pin.sym} 20 280 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 250 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {MS1 injector, on only while the wake detector reads asleep} 60 240 0 0 0.25 0.25 {}
+T {MS1 injector, pulls PBIAS to VSS only while the wake detector reads asleep} 60 240 0 0 0.25 0.25 {}
 T {DBIAS diode} 500 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=MD0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 130 0 0 {name=l71 sig_type=std_logic lab=DBIAS}

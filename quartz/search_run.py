@@ -14,6 +14,7 @@ FLOOR_CODE    = 2
 START_CODE    = 15
 SETTLE_GUARD  = 3          # periods skipped after SETTLED before the window
 COLUMNS       = 11         # time clk code0-3 settled det_en amp_ok xi xo
+MINIMUM_DWELL = 1e-6       # s, shorter codes are bit-skew glitches
 
 
 def code_trace(bits, level):
@@ -24,18 +25,25 @@ def code_trace(bits, level):
     return code
 
 
-def sequence(code):
-    """Successive distinct codes, with glitches shorter than one sample pair dropped."""
-    steps = [int(code[0])]
-    for value in code[1:]:
-        if value != steps[-1]:
-            steps.append(int(value))
+def sequence(time, code, minimum=MINIMUM_DWELL):
+    """Successive distinct codes, each held at least the minimum dwell."""
+    edges = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate([[0], edges])
+    ends = np.concatenate([edges, [len(code) - 1]])
+
+    # The four bits pass through separate buffers and cross their threshold a
+    # few nanoseconds apart, so 14 to 13 can show 15 or 12 in between.
+    steps = []
+    for start, end in zip(starts, ends):
+        held = time[end] - time[start] >= minimum or end == len(code) - 1
+        if held and (not steps or steps[-1] != int(code[start])):
+            steps.append(int(code[start]))
     return steps
 
 
 def run_figures(time, clock, bits, settled, level):
     code = code_trace(bits, level)
-    steps = sequence(code)
+    steps = sequence(time, code)
     rises = crossings(time, settled, level, rising=True)
     figures = {
         "settled_code":   int(code[-1]),

@@ -103,6 +103,24 @@ def test_completed_search_gives_clock():
     assert abs(figures["freq_error_ppm"]) < 5
 
 
+def test_bit_skew_glitches_are_not_steps():
+    codes = list(range(15, 1, -1))
+    time, clock, bits, settled = search_record(codes + [2] * 14, settle_at=2.5e-3, periods=160)
+    code = code_trace(bits, 0.9)
+    for edge in np.flatnonzero(np.diff(code)) + 1:
+        bits[0][edge:edge + 2] = 1.8 - bits[0][edge - 1]
+    figures, steps = run_figures(time, clock, bits, settled, 0.9)
+    assert steps == codes
+
+
+def test_climb_after_descent_passes():
+    codes = list(range(15, 3, -1)) + [5]
+    time, clock, bits, settled = search_record(codes + [5] * 14, settle_at=2.5e-3, periods=160)
+    figures, steps = run_figures(time, clock, bits, settled, 0.9)
+    assert steps == codes
+    assert figures["settled_code"] == 5
+
+
 def test_search_that_never_leaves_15_fails():
     time, clock, bits, settled = search_record([15], settle_at=1.0)
     with pytest.raises(MeasurementError, match="no completed search"):

@@ -1,0 +1,184 @@
+# ============================================================================
+# deck.py                  user runs of the zin and run benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from quartz import impedance, search_run, waveform
+from quartz.units import InputError
+
+ROOT     = Path(__file__).resolve().parent.parent
+LIMITS   = ROOT / "signoff" / "xo.limits.toml"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+BENCHES  = {"zin": "CODE CORNER", "run": "CORNER"}
+DEFAULTS = {"CORNER": "tt", "CODE": "15"}
+
+CONTINUOUS = ["parameters_fet_{process}", "parameters_res_{res}", "parameters_cap_{cap}",
+              "models_global", "models_fet", "models_bjt", "models_diodes",
+              "models_resistors", "models_capacitors"]
+PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
+
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+def corners():
+    with LIMITS.open("rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def parse(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        raise InputError(f"bench must be one of {', '.join(BENCHES)}")
+    bench, allowed = arguments[0], BENCHES[arguments[0]].split()
+    values = {name: DEFAULTS[name] for name in allowed}
+    for argument in arguments[1:]:
+        name, _, text = argument.partition("=")
+        name = name.strip().upper()
+        if name not in allowed or not text.strip():
+            raise InputError(f"'{argument}' is not one of {', '.join(n + '=...' for n in allowed)}")
+        values[name] = text.strip()
+
+    known = corners()
+    if values["CORNER"] not in known:
+        raise InputError(f"unknown CORNER '{values['CORNER']}' (use {', '.join(known)})")
+    values["CORNER"] = known[values["CORNER"]]
+    if "CODE" in values:
+        if not re.fullmatch(r"\d+", values["CODE"]) or not 0 <= int(values["CODE"]) <= 15:
+            raise InputError(f"CODE '{values['CODE']}' must be a whole number from 0 to 15")
+        values["CODE"] = int(values["CODE"])
+    return bench, values
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def header(corner):
+    """Kit models for one corner, in the order of the PDK's own corner library."""
+    process = corner["process"]
+    res = corner.get("res", "typical")
+    cap = corner.get("cap", "typical")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {COMBINED}/continuous/{name.format(process=process, res=PARAMETERS[res], cap=PARAMETERS[cap])}.spice"
+              for name in CONTINUOUS]
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+              ".option seed=1",
+              f".temp {corner['temp']}"]
+    return lines
+
+
+def deck_text(bench, values):
+    corner = values["CORNER"]
+    source = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = []
+    for line in source[1:]:
+        if line.lower().startswith(".lib "):
+            continue
+        line = re.sub(r"^\.include \.\./", f".include {ROOT}/", line)
+        line = re.sub(r"^\.include crystal\.spice", f".include {ROOT}/benches/crystal.spice", line)
+        body.append(line)
+
+    # ngspice keeps one of two .param lines by its own rules, so the corner's
+    # values go both before and after the bench's
+    overrides = [f".param vdd={corner['vdd']}"]
+    if "CODE" in values:
+        overrides.append(f".param code={values['CODE']}")
+    end = max(i for i, line in enumerate(body) if line.strip().lower() == ".end")
+    return "\n".join([source[0]] + header(corner) + overrides + body[:end] + overrides + body[end:]) + "\n"
+
+
+def simulate(bench, values):
+    folder = ROOT / "build" / "make" / bench / values["CORNER"]["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(deck_text(bench, values))
+    environment = dict(os.environ, ROOT=str(ROOT))
+    with (folder / f"{bench}.log").open("w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise waveform.MeasurementError(f"ngspice failed, see {folder / (bench + '.log')}")
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+def report_zin(folder, values):
+    rows = impedance.read_table(folder / "zin.data")
+    supply = values["CORNER"]["vdd"]
+    code = values["CODE"]
+    key = (code, round(supply, 3))
+    if key not in rows:
+        raise impedance.MeasurementError(f"no .ac result for code {code} at {supply} V")
+    z = rows[key]
+    print(f"corner {values['CORNER']['name']}, {supply} V, {values['CORNER']['temp']} C, code {code}")
+    print(f"rneg_kohm = {impedance.negative_resistance(z) / 1e3:.6g}")
+    print(f"cl_pf = {impedance.load_capacitance(z) * 1e12:.6g}")
+
+
+def report_run(folder, values):
+    supply = values["CORNER"]["vdd"]
+    columns = waveform.read_columns(folder / "run.data", search_run.COLUMNS)
+    time, clock, bits, settled = columns[0], columns[1], columns[2:6], columns[6]
+    figures, steps = search_run.run_figures(time, clock, bits, settled, supply / 2)
+    print(f"corner {values['CORNER']['name']}, {supply} V, {values['CORNER']['temp']} C")
+    print("code_sequence: " + " ".join(str(c) for c in steps))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    picture = folder / "run.png"
+    plot_run(picture, time, columns[9], columns[10], clock,
+             search_run.code_trace(bits, supply / 2), values["CORNER"]["name"])
+    print(f"wrote {picture}")
+
+
+def plot_run(path, time, xi, xo, clock, code, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    # about 20000 points keep the picture small
+    step = max(1, len(time) // 20000)
+    t = 1e3 * time[::step]
+    figure, axes = pyplot.subplots(3, 1, sharex=True, figsize=(7, 5), dpi=80)
+    axes[0].plot(t, xi[::step], lw=0.5, label="XI")
+    axes[0].plot(t, xo[::step], lw=0.5, label="XO")
+    axes[0].set_ylabel("pins (V)")
+    axes[0].legend(loc="upper right", fontsize=8)
+    axes[1].plot(t, clock[::step], lw=0.5, color="k")
+    axes[1].set_ylabel("CLK (V)")
+    axes[2].step(t, code[::step], where="post", color="C3")
+    axes[2].set_ylabel("code")
+    axes[2].set_xlabel("time (ms)")
+    axes[0].set_title(f"javel-quartz start-up search, schematic, corner {corner}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(arguments):
+    try:
+        bench, values = parse(arguments)
+    except InputError as error:
+        print(f"make: {error}", file=sys.stderr)
+        return 2
+    try:
+        folder = simulate(bench, values)
+        (report_zin if bench == "zin" else report_run)(folder, values)
+    except (impedance.MeasurementError, waveform.MeasurementError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
