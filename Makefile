@@ -31,7 +31,7 @@ build/netlist/%.spice: cells/%.sch
 # ----------------------------------------------------------------------------
 # User commands
 # ----------------------------------------------------------------------------
-.PHONY: crystal zin run test
+.PHONY: crystal zin run amplitude test
 
 crystal:
 	$(PYTHON) -m quartz.crystal $(if $(RS),RS=$(RS)) $(if $(Q),Q=$(Q)) \
@@ -42,6 +42,9 @@ zin: netlists
 
 run: netlists cosim
 	$(PYTHON) -m quartz.deck run $(if $(CORNER),CORNER=$(CORNER))
+
+amplitude: netlists
+	$(PYTHON) -m quartz.amplitude $(if $(CORNER),CORNER=$(CORNER)) $(if $(JOBS),JOBS=$(JOBS))
 
 test: netlists cosim
 	$(PYTHON) -m pytest -q tests

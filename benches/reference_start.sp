@@ -12,6 +12,10 @@ reference_start: xo_bias wake after supply ramp and after enable
 
 .param vdd = 1.8
 
+* Gear integration: the trapezoidal rule left the injector's current step
+* ringing from sample to sample in the supply probe for a millisecond.
+.options method=gear
+
 * ----------------------------------------------------------------------------
 * Supplies and enables
 * ----------------------------------------------------------------------------
