@@ -3,7 +3,7 @@
 * amplitude.sp             large-signal negative resistance and pin DC
 * ============================================================================
 * Design bench for the review finding on the amplitude each code holds. The
-* motional arm is replaced by a sine current at 32.768 kHz of the size that
+* motional arm is replaced by a cosine current at 32.768 kHz of the size that
 * gives the asked gate amplitude with the design's C1 and C2. The crystal's
 * shunt and the board strays stay. Start: the circuit at its DC operating
 * point; the pin DC settles through Rfb, so the last 1 ms of 6 ms is written.
@@ -62,7 +62,9 @@ xawk  awake 0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * Motional current, crystal shunt and board strays
 * ----------------------------------------------------------------------------
-imot  xo  xi  sin(0 {drive} 32768)
+* The drive starts at its peak just after the operating point, so its
+* integral on the pin capacitors has no DC part to drain through Rfb.
+bmot  xo  xi  i = {drive} * cos(6.283185307 * 32768 * time) * u(time - 1n)
 c0    xi  xo  1p
 cpins xi  xo  0.2p
 cpadi xi  0   1p

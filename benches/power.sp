@@ -5,10 +5,12 @@
 * Start: the crystal's motional current at its peak for a gate amplitude of
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
 * with EN high and the detector off, as after SETTLED. The code is a
-* parameter until the model gives the calibrated code; 2 is the code the
-* typical search run settles at. The logic's buffers and the clock load take
-* their own supply, so the supply current is the analog circuit's alone.
-* The mean is taken over 1 ms from 5 ms, once the pin DC has settled.
+* parameter until the model gives the calibrated code, and 2 is the code
+* that the typical search run settles at. The figure is printed as
+* power_at_code_uw, so the power row, which asks for the calibrated code,
+* stays unmeasured. The logic's buffers and the clock load take their own
+* supply, so the supply current is the analog circuit's alone. The mean is
+* taken over 1 ms from 5 ms, once the pin DC has settled.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -71,6 +73,6 @@ tran 100n 6m 0 100n
 meas tran supply_current avg i(vsup) from=5m to=6m
 meas tran supply_voltage avg v(vdd_s) from=5m to=6m
 let power = -supply_current * supply_voltage * 1e6
-echo "power_uw = $&power"
+echo "power_at_code_uw = $&power"
 .endc
 .end
