@@ -50,8 +50,9 @@ runs of ``signoff sim`` named in the row.
        amplitude each code holds is measured rather than assumed.
      - ``make amplitude`` drives the core at 100 mV to 500 mV for codes 2
        to 15 and prints the pin DC levels and the amplitude each code holds.
-       It is a design bench outside CI. The comparison with the model waits
-       for the model.
+       It is a design bench outside CI. At tt the held amplitude rises from
+       133 mV at code 2 to 480 mV at code 10, in steps of at most 79 mV.
+       The comparison with the model waits for the model.
    * - R3
      - The first interval at code 15 ends below the threshold while the
        crystal grows, and stepping up wraps the code to 0. Re-enabling
@@ -137,10 +138,9 @@ runs of ``signoff sim`` named in the row.
      - CC1 and CC2 couple the XI and XO swings onto the resistor's gate, so
        both valleys conduct alike. The mean offset is a row of its own,
        at most 60 mV.
-     - pin_mean_offset from the clock bench (26 mV at 270 mV at tt, code
-       4). Under a forced 300 mV drive at code 15 the amplitude bench still
-       reads 215 mV between the pin means, which a later pass on the
-       feedback pair must reduce.
+     - pin_mean_offset from the clock bench, at most 34 mV over the three
+       corners. The amplitude bench at tt reads at most 90 mV between the
+       pin means, at code 2 with a 490 mV drive.
    * - R13
      - The run and calibrate rows pass when the search never leaves code 15,
        because code 15 is within the frequency limit.

@@ -37,7 +37,7 @@ def drive_figures(time, xi, xo, drive, frequency=F_NOMINAL):
     keep = time <= time[0] + periods * period
     t, a, b = time[keep], xi[keep], xo[keep]
     span = t[-1] - t[0]
-    current = drive * np.sin(2 * math.pi * frequency * t)
+    current = drive * np.cos(2 * math.pi * frequency * t)
     power = np.trapezoid(current * (a - b), t) / span
     return {
         "xi_dc_mv": 1e3 * np.trapezoid(a, t) / span,
@@ -72,7 +72,10 @@ def run_code(corner, code):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise MeasurementError(f"code {code}: ngspice failed, see {folder / 'amplitude.log'}")
+    return read_code(folder, code)
 
+
+def read_code(folder, code):
     rows = []
     for amplitude in AMPLITUDES:
         data = folder / f"amplitude_{amplitude:g}"

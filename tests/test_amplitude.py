@@ -14,7 +14,7 @@ FREQUENCY = 32768.0
 
 def pins(resistance, drive, offset=(0.4, 0.3), periods=8, points=400):
     time = np.linspace(0, periods / FREQUENCY, periods * points + 1)
-    current = drive * np.sin(2 * math.pi * FREQUENCY * time)
+    current = drive * np.cos(2 * math.pi * FREQUENCY * time)
     difference = resistance * current
     return time, offset[0] + difference / 3, offset[1] - 2 * difference / 3
 

@@ -77,7 +77,19 @@ A bad value stops a command with a one-line message and writes no file. CORNER i
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists and the Verilator library from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It passes with an empty HOME. The following table gives the wall time of each bench in that run on 8 cores.
 
-CI_TIMES
+| Bench | Runs | Longest run (min) | CPU time (min) |
+|---|---|---|---|
+| zin | 3 | 0.5 | 1.5 |
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 3.7 | 116 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 4.5 | 26 |
+| run | 3 | 10.5 | 31 |
+| power | 1 | 2.2 | 2.2 |
+| reference_start | 3 | 0.1 | 0.1 |
+| reference_loop | 3 | 0.1 | 0.1 |
+| squarer_start | 3 | 0.1 | 0.3 |
+| planted fault on zin | 3 | 0.3 | 0.3 |
+
+The specification check took 24 minutes of wall time and the whole CI run about 27 minutes, against the 30-minute aim.
 
 ## 5 Documents
 
