@@ -46,7 +46,7 @@ RESULTS_TABLE
 
 The rows of the calibrated code, the model, the logic bench and the digital flow have no bench yet, and stand with their reasons in `signoff/pending`, which CI prints. Power is measured at code 2 given as a parameter, which is the code the search run settles at, and stays on that list until the model calibration gives the calibrated code.
 
-The start-up search at tt, from the schematic run of `signoff sim signoff/xo.toml run --corner tt`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 2 and holds there.
+The start-up search at tt, from the schematic run of `signoff sim signoff/xo.toml run --corner tt` and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 2 and holds there.
 
 ![Start-up search at tt](doc/run_tt.png)
 
