@@ -40,9 +40,36 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below is the specification table of the CI run of `signoff run signoff/xo.toml` (build/signoff/xo/spec/table.md). Every figure comes from the schematics, since no cell is drawn yet. The last column gives the worst value over the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C) that each row names.
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 2bf2ad0 on a clean clone, which ended in SIGNOFF OPEN. Every figure comes from the schematics, since no cell is drawn yet. The last column gives the worst value over the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C) that each row names.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Negative resistance at code 15 (extracted core) | at least 500 | 587.02 | kOhm | ss | 587.02 | 760.81 | met on the schematic |
+| Negative resistance at the calibrated code (extracted core) | at least 150 |  | kOhm |  |  |  | not measured |
+| Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.40804 | ppm | tt | -0.40804 | -0.38804 | met on the schematic |
+| Gate-node amplitude after calibration (model) | at least 200, at most 500 |  | mV |  |  |  | not measured |
+| Model against transistors, negative resistance, codes 4 to 15 | at most 10 |  | % |  |  |  | not measured |
+| Supply power, steady state at the calibrated code | at most 1.2 |  | uW |  |  |  | not measured |
+| Output duty cycle | at least 40, at most 60 | 53.75 | % | ff | 52.977 | 53.75 | met on the schematic |
+| Output duty cycle under mismatch | at least 40, at most 60 | 55.138 | % | tt sample 12 | 51.231 | 55.138 | met on the schematic |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.896 | ns | ff | 6.1587 | 17.896 | met on the schematic |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -24.253 | ppm | tt | -24.253 | -24.253 | met on the schematic |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -49.298 | ppm | ss | -49.298 | -23.478 | met on the schematic |
+| Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met on the schematic |
+| Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met on the schematic |
+| Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met on the schematic |
+| Squaring amplifier toggling after supply ramp | at most 1000 | 23.218 | us | ss | 22.651 | 23.218 | met on the schematic |
+| Self-checking bench of the search around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and design-rule violations after the flow | at most 0 |  |  |  |  |  | not measured |
+| Valid clock after a 1 mV kick (model) | at most 400 |  | ms |  |  |  | not measured (stretch) |
+| Settled code after a 1 mV kick (model) | at most 4 |  | s |  |  |  | not measured (stretch) |
+| Supply power, steady state at the calibrated code | at most 0.6 |  | uW |  |  |  | not measured (stretch) |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.821 | % | ff amplitude=0.2 | 53.099 | 53.821 | met on the schematic |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.525 | ns | ff amplitude=0.2 | 4.9978 | 12.525 | met on the schematic |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 33.659 | mV | ff | 23.56 | 33.659 | met on the schematic |
 
 The rows of the calibrated code, the model, the logic bench and the digital flow have no bench yet, and stand with their reasons in `signoff/pending`, which CI prints. Power is measured at code 2 given as a parameter, which is the code the search run settles at, and stays on that list until the model calibration gives the calibrated code.
 
@@ -89,7 +116,7 @@ A bad value stops a command with a one-line message and writes no file. CORNER i
 | squarer_start | 3 | 0.1 | 0.3 |
 | planted fault on zin | 3 | 0.3 | 0.3 |
 
-The specification check took 24 minutes of wall time and the whole CI run about 27 minutes, against the 30-minute aim.
+The times come from a full `signoff run` on this machine. In the `.ci/run` of commit 2bf2ad0 the specification check took 23 minutes and the whole run 23 minutes of wall time, against the 30-minute aim.
 
 ## 5 Documents
 
