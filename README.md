@@ -40,7 +40,7 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 2bf2ad0 on a clean clone, which ended in SIGNOFF OPEN. Every figure comes from the schematics, since no cell is drawn yet. The last column gives the worst value over the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C) that each row names.
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 2bf2ad0 on a clean clone, which ended in SIGNOFF OPEN. Every figure comes from the schematics, since no cell is drawn yet. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
