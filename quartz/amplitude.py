@@ -3,15 +3,12 @@
 # ============================================================================
 
 import math
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from quartz import deck
+from quartz import deck, waveform
 from quartz.crystal import F_NOMINAL
 from quartz.units import InputError
 
@@ -64,14 +61,10 @@ def held_amplitude(rows, rs=RS_CRYSTAL):
 # ----------------------------------------------------------------------------
 def run_code(corner, code):
     folder = deck.ROOT / "build" / "make" / "amplitude" / corner["name"] / f"code{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "amplitude.sp"
-    path.write_text(deck.deck_text("amplitude", {"CORNER": corner, "CODE": code}))
-    with (folder / "amplitude.log").open("w") as log:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise MeasurementError(f"code {code}: ngspice failed, see {folder / 'amplitude.log'}")
+    try:
+        deck.simulate("amplitude", {"CORNER": corner, "CODE": code}, folder)
+    except waveform.MeasurementError as error:
+        raise MeasurementError(f"code {code}: {error}") from None
     return read_code(folder, code)
 
 
@@ -90,24 +83,14 @@ def read_code(folder, code):
 
 def main(arguments):
     try:
-        values = {"CORNER": "tt", "JOBS": "4"}
-        for argument in arguments:
-            name, _, text = argument.partition("=")
-            if name.upper() not in values or not text:
-                raise InputError(f"'{argument}' is not CORNER=... or JOBS=...")
-            values[name.upper()] = text
-        known = deck.corners()
-        if values["CORNER"] not in known:
-            raise InputError(f"unknown CORNER '{values['CORNER']}' (use {', '.join(known)})")
-        if not values["JOBS"].isdigit() or int(values["JOBS"]) < 1:
-            raise InputError(f"JOBS '{values['JOBS']}' must be a whole number of at least 1")
+        _, values = deck.parse(["amplitude"] + arguments, {"amplitude": "CORNER JOBS"})
     except InputError as error:
         print(f"make: {error}", file=sys.stderr)
         return 2
 
-    corner = known[values["CORNER"]]
+    corner = values["CORNER"]
     try:
-        with ThreadPoolExecutor(int(values["JOBS"])) as pool:
+        with ThreadPoolExecutor(values["JOBS"]) as pool:
             results = dict(zip(CODES, pool.map(lambda c: run_code(corner, c), CODES)))
     except MeasurementError as error:
         print(f"amplitude: {error}", file=sys.stderr)

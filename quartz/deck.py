@@ -16,7 +16,7 @@ ROOT     = Path(__file__).resolve().parent.parent
 LIMITS   = ROOT / "signoff" / "xo.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BENCHES  = {"zin": "CODE CORNER", "run": "CORNER"}
-DEFAULTS = {"CORNER": "tt", "CODE": "15"}
+DEFAULTS = {"CORNER": "tt", "CODE": "15", "JOBS": "4"}
 
 CONTINUOUS = ["parameters_fet_{process}", "parameters_res_{res}", "parameters_cap_{cap}",
               "models_global", "models_fet", "models_bjt", "models_diodes",
@@ -32,10 +32,10 @@ def corners():
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def parse(arguments):
-    if not arguments or arguments[0] not in BENCHES:
-        raise InputError(f"bench must be one of {', '.join(BENCHES)}")
-    bench, allowed = arguments[0], BENCHES[arguments[0]].split()
+def parse(arguments, benches=BENCHES):
+    if not arguments or arguments[0] not in benches:
+        raise InputError(f"bench must be one of {', '.join(benches)}")
+    bench, allowed = arguments[0], benches[arguments[0]].split()
     values = {name: DEFAULTS[name] for name in allowed}
     for argument in arguments[1:]:
         name, _, text = argument.partition("=")
@@ -52,6 +52,10 @@ def parse(arguments):
         if not re.fullmatch(r"\d+", values["CODE"]) or not 0 <= int(values["CODE"]) <= 15:
             raise InputError(f"CODE '{values['CODE']}' must be a whole number from 0 to 15")
         values["CODE"] = int(values["CODE"])
+    if "JOBS" in values:
+        if not values["JOBS"].isdigit() or int(values["JOBS"]) < 1:
+            raise InputError(f"JOBS '{values['JOBS']}' must be a whole number of at least 1")
+        values["JOBS"] = int(values["JOBS"])
     return bench, values
 
 
@@ -96,8 +100,8 @@ def deck_text(bench, values):
     return "\n".join([source[0]] + header(corner) + overrides + body[:end] + overrides + body[end:]) + "\n"
 
 
-def simulate(bench, values):
-    folder = ROOT / "build" / "make" / bench / values["CORNER"]["name"]
+def simulate(bench, values, folder=None):
+    folder = folder or ROOT / "build" / "make" / bench / values["CORNER"]["name"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text(deck_text(bench, values))
@@ -114,13 +118,9 @@ def simulate(bench, values):
 # Results
 # ----------------------------------------------------------------------------
 def report_zin(folder, values):
-    rows = impedance.read_table(folder / "zin.data")
     supply = values["CORNER"]["vdd"]
     code = values["CODE"]
-    key = (code, round(supply, 3))
-    if key not in rows:
-        raise impedance.MeasurementError(f"no .ac result for code {code} at {supply} V")
-    z = rows[key]
+    z = impedance.impedance_at(impedance.read_table(folder / "zin.data"), code, supply)
     print(f"corner {values['CORNER']['name']}, {supply} V, {values['CORNER']['temp']} C, code {code}")
     print(f"rneg_kohm = {impedance.negative_resistance(z) / 1e3:.6g}")
     print(f"cl_pf = {impedance.load_capacitance(z) * 1e12:.6g}")
@@ -128,16 +128,12 @@ def report_zin(folder, values):
 
 def report_run(folder, values):
     supply = values["CORNER"]["vdd"]
-    columns = waveform.read_columns(folder / "run.data", search_run.COLUMNS)
-    time, clock, bits, settled = columns[0], columns[1], columns[2:6], columns[6]
-    figures, steps = search_run.run_figures(time, clock, bits, settled, supply / 2)
+    columns, figures, steps = search_run.read_run(folder / "run.data", supply)
     print(f"corner {values['CORNER']['name']}, {supply} V, {values['CORNER']['temp']} C")
-    print("code_sequence: " + " ".join(str(c) for c in steps))
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    search_run.report(figures, steps)
     picture = folder / "run.png"
-    plot_run(picture, time, columns[9], columns[10], clock,
-             search_run.code_trace(bits, supply / 2), values["CORNER"]["name"])
+    plot_run(picture, columns[0], columns[9], columns[10], columns[1],
+             search_run.code_trace(columns[2:6], supply / 2), values["CORNER"]["name"])
     print(f"wrote {picture}")
 
 

@@ -93,14 +93,17 @@ def read_table(path):
     return rows
 
 
-def figures(rows, supply):
-    supply = round(supply, 3)
+def impedance_at(rows, code, supply):
+    """Pin impedance of one code at one supply from the zin table."""
+    try:
+        return rows[(code, round(supply, 3))]
+    except KeyError:
+        raise MeasurementError(f"no .ac result for code {code} at {supply} V") from None
 
+
+def figures(rows, supply):
     def at(code, vdd):
-        try:
-            return rows[(code, vdd)]
-        except KeyError:
-            raise MeasurementError(f"no .ac result for code {code} at {vdd} V") from None
+        return impedance_at(rows, code, vdd)
 
     rneg = {code: negative_resistance(at(code, supply)) for code in range(1, 16)}
     shifts = {code: supply_shift(load_capacitance(at(code, 1.62)), load_capacitance(at(code, 1.98)))

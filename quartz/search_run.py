@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quartz.waveform import MeasurementError, clock_figures, crossings, read_columns
+from quartz.waveform import F_NOMINAL, MeasurementError, clock_figures, crossings, read_columns
 
 FLOOR_CODE    = 2
 START_CODE    = 15
@@ -67,7 +67,7 @@ def run_figures(time, clock, bits, settled, level):
     if np.any(code[time >= rises[0]] != walk[-1]):
         raise MeasurementError("code moved after SETTLED")
 
-    period = 1 / 32768
+    period = 1 / F_NOMINAL
     clock_result = clock_figures(time, clock, level, start=rises[0] + SETTLE_GUARD * period)
     figures["freq_error_ppm"] = clock_result["freq_error_ppm"]
     figures["duty_pct"] = clock_result["duty_pct"]
@@ -75,21 +75,30 @@ def run_figures(time, clock, bits, settled, level):
     return figures, steps
 
 
+def read_run(path, supply):
+    """Columns of the run bench's output, its figures and its code sequence."""
+    columns = read_columns(path, COLUMNS)
+    time, clock, bits, settled = columns[0], columns[1], columns[2:6], columns[6]
+    figures, steps = run_figures(time, clock, bits, settled, supply / 2)
+    return columns, figures, steps
+
+
+def report(figures, steps):
+    print("code_sequence: " + " ".join(str(c) for c in steps))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     name = arguments[0] if arguments else "run.data"
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        columns = read_columns(folder / name, COLUMNS)
-        time, clock = columns[0], columns[1]
-        bits, settled = columns[2:6], columns[6]
-        figures, steps = run_figures(time, clock, bits, settled, supply / 2)
+        _, figures, steps = read_run(folder / name, supply)
     except MeasurementError as error:
         print(f"run: {error}", file=sys.stderr)
         return 1
-    print("code_sequence: " + " ".join(str(c) for c in steps))
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    report(figures, steps)
     return 0
 
 
