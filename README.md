@@ -40,7 +40,7 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 2bf2ad0 on a clean clone, which ended in SIGNOFF OPEN. Every figure comes from the schematics, since no cell is drawn yet. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit e2b4b41 on a clean clone, which ended in SIGNOFF OPEN. Every figure comes from the schematics, since no cell is drawn yet. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ A bad value stops a command with a one-line message and writes no file. CORNER i
 | squarer_start | 3 | 0.1 | 0.3 |
 | planted fault on zin | 3 | 0.3 | 0.3 |
 
-The times come from a full `signoff run` on this machine. In the `.ci/run` of commit 2bf2ad0 the specification check took 23 minutes and the whole run 23 minutes of wall time, against the 30-minute aim.
+The times come from a full `signoff run` on this machine. In the `.ci/run` of commit e2b4b41 the whole run took 23 minutes of wall time, against the 30-minute aim.
 
 ## 5 Documents
 
