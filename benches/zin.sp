@@ -70,7 +70,7 @@ iac   xo  xi  dc 0 ac 1
 xref  vdd 0 en pb_r nb_r db_r awake_r xo_bias
 xdac  vdd 0 pb_r en vdd vdd vdd vdd dac_out xo_dac
 vdac  dac_out dac_load 0
-xm0r  dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=1.45 as=2.9 pd=12.9 ps=25.8
+xm0r  dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 .control
 set num_threads=1

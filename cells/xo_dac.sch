@@ -150,22 +150,6 @@ C {lab_pin.sym} 920 -10 0 0 {name=lMNE3b2 lab=VSS}
 C {lab_pin.sym} 920 -40 0 0 {name=lMNE3k lab=VSS}
 T {MS0 to MS3 1/1 switch each weight into IOUT. With the gate at VSS they are deep in triode and drop under 1 mV at 68 nA.} 1200 -420 0 0 0.25 0.25 {}
 T {Gate drive is NAND(CODEk, EN) from 0.42/1 devices, so EN low opens every switch. CODE is static, so the gates draw no steady current.} 1200 -260 0 0 0.25 0.25 {}
-T {Estimated wire loads: IOUT runs 60 um on met2 to the core, 8 fF. Each weight node 2 fF per unit.} 1200 -40 0 0 0.25 0.25 {}
-C {capa.sym} 1300 60 0 0 {name=CWO m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 30 0 0 {name=lwoa lab=IOUT}
-C {lab_pin.sym} 1300 90 0 0 {name=lwob lab=VSS}
-C {capa.sym} 1400 60 0 0 {name=CWD0 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 30 0 0 {name=lwd0a lab=D0}
-C {lab_pin.sym} 1400 90 0 0 {name=lwd0b lab=VDD}
-C {capa.sym} 1500 60 0 0 {name=CWD1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 30 0 0 {name=lwd1a lab=D1}
-C {lab_pin.sym} 1500 90 0 0 {name=lwd1b lab=VDD}
-C {capa.sym} 1600 60 0 0 {name=CWD2 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 30 0 0 {name=lwd2a lab=D2}
-C {lab_pin.sym} 1600 90 0 0 {name=lwd2b lab=VDD}
-C {capa.sym} 1700 60 0 0 {name=CWD3 m=1 value=16f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 30 0 0 {name=lwd3a lab=D3}
-C {lab_pin.sym} 1700 90 0 0 {name=lwd3b lab=VDD}
 C {iopin.sym} 1600 -700 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 1600 -670 0 0 {name=pVSS lab=VSS}
 C {ipin.sym} 1600 -640 0 0 {name=pPBIAS lab=PBIAS}

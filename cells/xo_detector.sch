@@ -41,14 +41,14 @@ C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
 C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
-T {Mean of XI. MR1 and MR2 are diode-connected PMOS back to back, an odd pseudo-resistor of many GOhm that does not rectify the swing. CM 1 pF.} 800 -1100 0 0 0.25 0.25 {}
+T {Mean of XI. MR1 and MR2 are diode-connected PMOS back to back, a pseudo-resistor that does not rectify the swing. At 4/1 with CM 1 pF the mean follows a step within a tenth of the 1 s interval.} 800 -1100 0 0 0.25 0.25 {}
 T {Mean follower. MM 4/4 from one 1/16 source, kept small because its gate leakage offsets XM through the pseudo-resistor. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -1000 0 0 {name=MR1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -1000 0 0 {name=MR1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -1030 0 0 {name=lMR1t lab=XI}
 C {lab_pin.sym} 840 -1000 0 0 {name=lMR1g lab=N}
 C {lab_pin.sym} 880 -970 0 0 {name=lMR1b2 lab=N}
 C {lab_pin.sym} 880 -1000 0 0 {name=lMR1k lab=XI}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -1000 0 0 {name=MR2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -1000 0 0 {name=MR2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -1030 0 0 {name=lMR2t lab=XM}
 C {lab_pin.sym} 980 -1000 0 0 {name=lMR2g lab=N}
 C {lab_pin.sym} 1020 -970 0 0 {name=lMR2b2 lab=N}
@@ -98,24 +98,20 @@ C {lab_pin.sym} 120 -250 0 0 {name=lMNTt lab=TS}
 C {lab_pin.sym} 80 -220 0 0 {name=lMNTg lab=DBIAS}
 C {lab_pin.sym} 120 -190 0 0 {name=lMNTb2 lab=VSS}
 C {lab_pin.sym} 120 -220 0 0 {name=lMNTk lab=VSS}
-T {Current-starved inverter on PB and DBIAS limits the crowbar current to 2 nA while OUT moves slowly through the threshold.} 500 -660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -560 0 0 {name=MSP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Second stage: MIP 0.42/4 as a common-source PMOS on OUT, limited by the two-unit source MSP (4.2 nA) against the one-unit sink MSN (2.1 nA).} 500 -680 0 0 0.25 0.25 {}
+T {It trips with OUT about 0.5 V below VDD, far from both OUT levels (the tail voltage, about 0.5 V, and VDD), so mismatch cannot decide it.} 500 -660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -560 0 0 {name=MSP[1:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -590 0 0 {name=lMSPt lab=VDD}
 C {lab_pin.sym} 540 -560 0 0 {name=lMSPg lab=PB}
 C {lab_pin.sym} 580 -530 0 0 {name=lMSPb2 lab=SP}
 C {lab_pin.sym} 580 -560 0 0 {name=lMSPk lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -460 0 0 {name=MIP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -460 0 0 {name=MIP W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -490 0 0 {name=lMIPt lab=SP}
 C {lab_pin.sym} 540 -460 0 0 {name=lMIPg lab=OUT}
 C {lab_pin.sym} 580 -430 0 0 {name=lMIPb2 lab=O1}
 C {lab_pin.sym} 580 -460 0 0 {name=lMIPk lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -360 0 0 {name=MIN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -390 0 0 {name=lMINt lab=O1}
-C {lab_pin.sym} 540 -360 0 0 {name=lMINg lab=OUT}
-C {lab_pin.sym} 580 -330 0 0 {name=lMINb2 lab=SN}
-C {lab_pin.sym} 580 -360 0 0 {name=lMINk lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=MSN W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -290 0 0 {name=lMSNt lab=SN}
+C {lab_pin.sym} 580 -290 0 0 {name=lMSNt lab=O1}
 C {lab_pin.sym} 540 -260 0 0 {name=lMSNg lab=DBIAS}
 C {lab_pin.sym} 580 -230 0 0 {name=lMSNb2 lab=VSS}
 C {lab_pin.sym} 580 -260 0 0 {name=lMSNk lab=VSS}

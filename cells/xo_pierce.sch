@@ -12,7 +12,7 @@ C {lab_pin.sym} 80 -90 0 0 {name=l0d lab=XO}
 C {lab_pin.sym} 40 -60 0 0 {name=l0g lab=XI}
 C {lab_pin.sym} 80 -30 0 0 {name=l0s lab=VSS}
 C {lab_pin.sym} 80 -60 0 0 {name=l0b lab=VSS}
-T {MR 0.42/2.5 is the feedback resistor. S = 0.17 against 4 for MB, so Rfb = 24 UT/Ib, about 0.3 GOhm at Ib = 2.1 nA, low in its range so that the DC settles in 3 Rfb C1 = 5 ms.} 400 -160 0 0 0.25 0.25 {}
+T {MR 0.42/2.5 is the feedback resistor. Measured at DC with XI = XO it is 87 MOhm at tt, 127 MOhm at ss and 61 MOhm at ff, so Rfb C1 is 0.3 ms to 0.7 ms. The pin means settle more slowly after a full swing is switched on, since their fall with amplitude drains through Rfb.} 400 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -60 0 0 {name=MR W=0.42 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -90 0 0 {name=lrd lab=XO}
 C {lab_pin.sym} 440 -60 0 0 {name=lrg lab=VG}
@@ -64,19 +64,6 @@ C {lab_pin.sym} 180 -290 0 0 {name=lind lab=ENB}
 C {lab_pin.sym} 140 -260 0 0 {name=ling lab=EN}
 C {lab_pin.sym} 180 -230 0 0 {name=lins lab=VSS}
 C {lab_pin.sym} 180 -260 0 0 {name=linb lab=VSS}
-T {Estimated wire loads: VG 5 fF, PD 3 fF, the XI and XO runs inside the core 10 fF each.} 800 -160 0 0 0.25 0.25 {}
-C {capa.sym} 860 -60 0 0 {name=CWG m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 860 -90 0 0 {name=lwga lab=VG}
-C {lab_pin.sym} 860 -30 0 0 {name=lwgb lab=VSS}
-C {capa.sym} 960 -60 0 0 {name=CWP m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 -90 0 0 {name=lwpa lab=PD}
-C {lab_pin.sym} 960 -30 0 0 {name=lwpb lab=VSS}
-C {capa.sym} 1060 -60 0 0 {name=CWI m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1060 -90 0 0 {name=lwia lab=XI}
-C {lab_pin.sym} 1060 -30 0 0 {name=lwib lab=VSS}
-C {capa.sym} 1160 -60 0 0 {name=CWO m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1160 -90 0 0 {name=lwoa lab=XO}
-C {lab_pin.sym} 1160 -30 0 0 {name=lwob lab=VSS}
 C {iopin.sym} 1300 -700 0 0 {name=p0 lab=XI}
 C {iopin.sym} 1300 -670 0 0 {name=p1 lab=XO}
 C {iopin.sym} 1300 -640 0 0 {name=p2 lab=VDD}

@@ -1,0 +1,27 @@
+# ============================================================================
+# layout.mk                 drawn core cells from Magic Tcl scripts
+# ============================================================================
+
+LAYOUT_CELLS = xo_pierce xo_dac xo_loadcap
+LAYOUT_DIR   = build/layout
+MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE  ?= python3
+
+.PHONY: layout layout-pictures
+
+layout: $(patsubst %,$(LAYOUT_DIR)/%.gds,$(LAYOUT_CELLS)) layout-pictures
+
+layout-pictures: $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
+
+# Each script runs in its own folder, so the device cells that Magic's
+# generators write for one cell never mix with another's.
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT_DIR)/$*
+	cd $(LAYOUT_DIR)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/$*/$*.gds || { tail -20 $(LAYOUT_DIR)/$*/magic.log; exit 1; }
+	cp $(LAYOUT_DIR)/$*/$*.gds $@
+
+doc/%_layout.png: $(LAYOUT_DIR)/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
