@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PHONY: all netlists
-all: netlists cosim
+all: netlists cosim layout-gds
 
 netlists: $(NETLISTS)
 
@@ -31,20 +31,23 @@ build/netlist/%.spice: cells/%.sch
 # ----------------------------------------------------------------------------
 # User commands
 # ----------------------------------------------------------------------------
-.PHONY: crystal zin run amplitude test
+.PHONY: crystal zin run amplitude crossings test
 
 crystal:
 	$(PYTHON) -m quartz.crystal $(if $(RS),RS=$(RS)) $(if $(Q),Q=$(Q)) \
 	    $(if $(C0),C0=$(C0)) $(if $(CL),CL=$(CL))
 
-zin: netlists
+zin: netlists extracted
 	$(PYTHON) -m quartz.deck zin $(if $(CODE),CODE=$(CODE)) $(if $(CORNER),CORNER=$(CORNER))
 
-run: netlists cosim
+run: netlists cosim extracted
 	$(PYTHON) -m quartz.deck run $(if $(CORNER),CORNER=$(CORNER))
 
-amplitude: netlists
+amplitude: netlists extracted
 	$(PYTHON) -m quartz.amplitude $(if $(CORNER),CORNER=$(CORNER)) $(if $(JOBS),JOBS=$(JOBS))
+
+crossings: netlists layout-gds
+	$(PYTHON) -m quartz.crossings $(if $(JOBS),JOBS=$(JOBS))
 
 test: netlists cosim
 	$(PYTHON) -m pytest -q tests

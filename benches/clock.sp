@@ -4,8 +4,11 @@
 * ============================================================================
 * Start: the crystal's motional current at its peak for a gate amplitude of
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
-* with EN high. The pin DC settles through Rfb, so the window opens after
-* 5 ms (3 Rfb C1) and holds 40 periods. Steps of at most 50 ns.
+* with EN high. The pin means fall with the swing through Rfb, which takes
+* 4.5 ms at ss, so the bench runs twice. A first run of 4.5 ms with 400 ns
+* steps finds the large-signal pin means, and the second run starts from
+* them (.ic on XI and XO) with 50 ns steps. Its window opens at 2 ms, when
+* the residual pin transient has settled, and holds 40 periods.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -60,10 +63,33 @@ xclk  clk    0 0 vdd vdd clk_b   sky130_fd_sc_hd__buf_1
 xamp  amp_ok 0 0 vdd vdd amp_b   sky130_fd_sc_hd__buf_1
 xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 
+* ----------------------------------------------------------------------------
+* Start of the second run at the large-signal pin means
+* ----------------------------------------------------------------------------
+* The first run also starts from these values, which lie near the means at
+* every corner, so that it settles within its 4.5 ms.
+.param xi_start=0.25
+.param xo_start=0.23
+.ic v(xi)={xi_start} v(xo)={xo_start}
+
 .control
 set num_threads=1
+
+* first run: pin means only, so coarse steps and tolerance serve
+save xi xo
+option reltol=1e-3
+tran 400n 4.5m 0 400n
+meas tran xi_mean avg v(xi) from=4.256m to=4.5m
+meas tran xo_mean avg v(xo) from=4.256m to=4.5m
+
+* second run from those means
+alterparam xi_start=$&xi_mean
+alterparam xo_start=$&xo_mean
+reset
+destroy all
 save clk_b xi xo
-tran 50n 6.3m 0 50n
+option reltol=1e-4
+tran 50n 3.2m 0 50n
 set wr_singlescale
 wrdata clock.data clk_b xi xo
 .endc

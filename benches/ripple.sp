@@ -4,10 +4,13 @@
 * ============================================================================
 * Start: the crystal's motional current at its peak for a gate amplitude of
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
-* with EN high. The pin DC settles through Rfb, so the window opens after
-* 5 ms (3 Rfb C1) and holds 40 periods. Steps of at most 50 ns. The ripple is
-* a 30 mV peak-to-peak square about {vdd} at 1 MHz with 2 ns edges, behind the
-* 2 Ohm source resistance, from 4.5 ms.
+* with EN high. The pin means fall with the swing through Rfb, which takes
+* 4.5 ms at ss, so the bench runs twice. A first run of 4.5 ms with 400 ns
+* steps and no ripple finds the large-signal pin means, and the second run
+* starts from them (.ic on XI and XO) with 50 ns steps. Its window opens at
+* 2 ms and holds 40 periods. The ripple is a 30 mV peak-to-peak square about
+* {vdd} at 1 MHz with 2 ns edges, behind the 2 Ohm source resistance, from
+* 1.5 ms of the second run.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -24,6 +27,7 @@
 .param vdd=1.8
 .param code=4
 .param amplitude=0.27
+.param ripple_start=1.5m
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
@@ -33,7 +37,7 @@
 * ----------------------------------------------------------------------------
 * Rippled supply, enable and code pins through kit buffers
 * ----------------------------------------------------------------------------
-vsup  vdd_s  0     pulse({vdd-0.015} {vdd+0.015} 4.5m 2n 2n 498n 1u)
+vsup  vdd_s  0     pulse({vdd-0.015} {vdd+0.015} {ripple_start} 2n 2n 498n 1u)
 rsup  vdd_s  vdd   2
 ven   en_s   0     {vdd}
 ren   en_s   en    10k
@@ -62,10 +66,36 @@ xclk  clk    0 0 vdd vdd clk_b   sky130_fd_sc_hd__buf_1
 xamp  amp_ok 0 0 vdd vdd amp_b   sky130_fd_sc_hd__buf_1
 xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 
+* ----------------------------------------------------------------------------
+* Start of the second run at the large-signal pin means
+* ----------------------------------------------------------------------------
+* The first run also starts from these values, which lie near the means at
+* every corner, so that it settles within its 4.5 ms.
+.param xi_start=0.25
+.param xo_start=0.23
+.ic v(xi)={xi_start} v(xo)={xo_start}
+
 .control
 set num_threads=1
+
+* first run: pin means only, so coarse steps and tolerance serve
+alterparam ripple_start=1
+reset
+save xi xo
+option reltol=1e-3
+tran 400n 4.5m 0 400n
+meas tran xi_mean avg v(xi) from=4.256m to=4.5m
+meas tran xo_mean avg v(xo) from=4.256m to=4.5m
+
+* second run from those means
+alterparam xi_start=$&xi_mean
+alterparam xo_start=$&xo_mean
+alterparam ripple_start=1.5m
+reset
+destroy all
 save clk_b xi xo
-tran 50n 6.3m 0 50n
+option reltol=1e-4
+tran 50n 3.2m 0 50n
 set wr_singlescale
 wrdata ripple.data clk_b xi xo
 .endc

@@ -72,12 +72,29 @@ xdac  vdd 0 pb_r en vdd vdd vdd vdd dac_out xo_dac
 vdac  dac_out dac_load 0
 xm0r  dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
+* ----------------------------------------------------------------------------
+* Sweep selection
+* ----------------------------------------------------------------------------
+* full_sweep = 0 runs codes 2 and 15 at the corner's supply alone, which is
+* all that the mismatch rows read, in a tenth of the time.
+.param full_sweep = 1
+vsweep sweep  0     {full_sweep}
+rsweep sweep  0     1meg
+
 .control
 set num_threads=1
 let corner_supply = @vsup[dc]
+let full = @vsweep[dc]
 echo "code supply re im" > zin.data
-foreach s $&corner_supply 1.62 1.98
-  foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+if full > 0.5
+  set supplies = ( $&corner_supply 1.62 1.98 )
+  set codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+else
+  set supplies = ( $&corner_supply )
+  set codes = ( 2 15 )
+end
+foreach s $supplies
+  foreach c $codes
     alterparam supply=$s
     alterparam code=$c
     reset
@@ -89,18 +106,20 @@ foreach s $&corner_supply 1.62 1.98
 end
 
 * DAC current at code 15 at both supply ends
-alterparam code=15
-alterparam supply=1.62
-reset
-op
-let current = i(vdac)
-set idac_low = $&current
-alterparam supply=1.98
-reset
-op
-let current = i(vdac)
-set idac_high = $&current
-let change = 100 * ($idac_high - $idac_low) / $idac_low
-echo "idac_change_pct = $&change"
+if full > 0.5
+  alterparam code=15
+  alterparam supply=1.62
+  reset
+  op
+  let current = i(vdac)
+  set idac_low = $&current
+  alterparam supply=1.98
+  reset
+  op
+  let current = i(vdac)
+  set idac_high = $&current
+  let change = 100 * ($idac_high - $idac_low) / $idac_low
+  echo "idac_change_pct = $&change"
+end
 .endc
 .end

@@ -7,9 +7,11 @@ LAYOUT_DIR   = build/layout
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
 
-.PHONY: layout layout-pictures
+.PHONY: layout layout-gds layout-pictures
 
-layout: $(patsubst %,$(LAYOUT_DIR)/%.gds,$(LAYOUT_CELLS)) layout-pictures
+layout: layout-gds layout-pictures
+
+layout-gds: $(patsubst %,$(LAYOUT_DIR)/%.gds,$(LAYOUT_CELLS))
 
 layout-pictures: $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
 
@@ -25,3 +27,15 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 
 doc/%_layout.png: $(LAYOUT_DIR)/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# ----------------------------------------------------------------------------
+# Extracted netlists for the user commands
+# ----------------------------------------------------------------------------
+.PHONY: extracted
+
+extracted: $(patsubst %,build/extracted/%.spice,$(LAYOUT_CELLS))
+
+build/extracted/%.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
+	    || { tail -20 $(LAYOUT_DIR)/$*/extract.log; exit 1; }
+	test -s $@

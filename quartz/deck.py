@@ -17,6 +17,7 @@ LIMITS   = ROOT / "signoff" / "xo.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BENCHES  = {"zin": "CODE CORNER", "run": "CORNER"}
 DEFAULTS = {"CORNER": "tt", "CODE": "15", "JOBS": "4"}
+DRAWN    = ["xo_pierce", "xo_dac", "xo_loadcap"]
 
 CONTINUOUS = ["parameters_fet_{process}", "parameters_res_{res}", "parameters_cap_{cap}",
               "models_global", "models_fet", "models_bjt", "models_diodes",
@@ -80,6 +81,17 @@ def header(corner):
     return lines
 
 
+def netlist_include(line):
+    """A drawn cell's schematic include, turned to its extraction."""
+    match = re.match(r"^\.include \.\./build/netlist/(\w+)\.spice\s*$", line)
+    if not match or match.group(1) not in DRAWN:
+        return line
+    extracted = ROOT / "build" / "extracted" / f"{match.group(1)}.spice"
+    if not extracted.is_file():
+        raise waveform.MeasurementError(f"{extracted} is missing (make extracted)")
+    return f".include {extracted}"
+
+
 def deck_text(bench, values):
     corner = values["CORNER"]
     source = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -87,6 +99,7 @@ def deck_text(bench, values):
     for line in source[1:]:
         if line.lower().startswith(".lib "):
             continue
+        line = netlist_include(line)
         line = re.sub(r"^\.include \.\./", f".include {ROOT}/", line)
         line = re.sub(r"^\.include crystal\.spice", f".include {ROOT}/benches/crystal.spice", line)
         body.append(line)

@@ -101,20 +101,26 @@ def impedance_at(rows, code, supply):
         raise MeasurementError(f"no .ac result for code {code} at {supply} V") from None
 
 
-def figures(rows, supply):
-    def at(code, vdd):
-        return impedance_at(rows, code, vdd)
-
-    rneg = {code: negative_resistance(at(code, supply)) for code in range(1, 16)}
-    shifts = {code: supply_shift(load_capacitance(at(code, 1.62)), load_capacitance(at(code, 1.98)))
-              for code in SHIFT_CODES}
+def end_figures(rows, supply):
+    """Negative resistance and load at code 15 and at the floor code."""
+    top, floor = impedance_at(rows, 15, supply), impedance_at(rows, FLOOR_CODE, supply)
     return {
-        "rneg_max_kohm":   rneg[15] / 1e3,
-        "rneg_floor_kohm": rneg[FLOOR_CODE] / 1e3,
-        "cl_max_code_pf":  load_capacitance(at(15, supply)) * 1e12,
-        "cl_floor_pf":     load_capacitance(at(FLOOR_CODE, supply)) * 1e12,
-        "shift_ppm":       worst_shift(shifts),
-        "shift_code":      max(shifts, key=lambda c: abs(shifts[c])),
+        "rneg_max_kohm":   negative_resistance(top) / 1e3,
+        "rneg_floor_kohm": negative_resistance(floor) / 1e3,
+        "cl_max_code_pf":  load_capacitance(top) * 1e12,
+        "cl_floor_pf":     load_capacitance(floor) * 1e12,
+    }
+
+
+def figures(rows, supply):
+    for code in range(1, 16):
+        impedance_at(rows, code, supply)
+    shifts = {code: supply_shift(load_capacitance(impedance_at(rows, code, 1.62)),
+                                 load_capacitance(impedance_at(rows, code, 1.98)))
+              for code in SHIFT_CODES}
+    return end_figures(rows, supply) | {
+        "shift_ppm":  worst_shift(shifts),
+        "shift_code": max(shifts, key=lambda c: abs(shifts[c])),
     }
 
 
@@ -122,8 +128,12 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = arguments[0] if arguments else folder / "zin.data"
     supply = float(arguments[1]) if len(arguments) > 1 else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # The bench's short sweep (full_sweep = 0) gives codes 2 and 15 at the
+    # corner's supply alone, for the mismatch rows.
+    short = os.environ.get("SIGNOFF_FULL_SWEEP", "1").strip() in ("0", "0.0")
     try:
-        result = figures(read_table(table), supply)
+        result = (end_figures if short else figures)(read_table(table), supply)
     except MeasurementError as error:
         print(f"zin: {error}", file=sys.stderr)
         return 1

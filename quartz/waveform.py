@@ -71,9 +71,12 @@ def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
     }
 
 
-def pin_figures(time, xi, xo, start):
-    """Gate amplitude and the XI-XO mean offset over the window, time-weighted."""
-    window = time >= start
+def pin_figures(time, xi, xo, start, frequency=F_NOMINAL):
+    """Gate amplitude and the XI-XO mean offset over whole periods of the window."""
+    periods = np.floor((time[-1] - start) * frequency)
+    if periods < 1:
+        raise MeasurementError(f"no whole period after {start * 1e3:.3f} ms")
+    window = (time >= start) & (time <= start + periods / frequency)
     time, xi, xo = time[window], xi[window], xo[window]
     span = time[-1] - time[0]
     return {

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from quartz import crystal
-from quartz.impedance import (C0_TOTAL, CM_CRYSTAL, MeasurementError, figures, load_capacitance,
-                              negative_resistance, read_table, supply_shift, worst_code,
-                              worst_shift, zero_crossing)
+from quartz.impedance import (C0_TOTAL, CM_CRYSTAL, MeasurementError, end_figures, figures,
+                              load_capacitance, negative_resistance, read_table, supply_shift,
+                              worst_code, worst_shift, zero_crossing)
 
 F = 32768.0
 W = 2 * math.pi * F
@@ -151,3 +151,19 @@ def test_missing_code_fails(tmp_path):
     write_table(table, rows)
     with pytest.raises(MeasurementError, match="code 9"):
         figures(read_table(table), 1.8)
+
+
+def test_end_figures_from_short_sweep(tmp_path):
+    rows = {key: z for key, z in synthetic_rows().items() if key in ((2, 1.8), (15, 1.8))}
+    table = tmp_path / "zin.data"
+    write_table(table, rows)
+    result = end_figures(read_table(table), 1.8)
+    assert result["rneg_max_kohm"] == pytest.approx(600)
+    assert result["rneg_floor_kohm"] == pytest.approx(80)
+
+
+def test_short_sweep_without_code_15_fails(tmp_path):
+    table = tmp_path / "zin.data"
+    write_table(table, {(2, 1.8): synthetic_rows()[(2, 1.8)]})
+    with pytest.raises(MeasurementError, match="code 15"):
+        end_figures(read_table(table), 1.8)

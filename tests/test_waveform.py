@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from quartz.search_run import code_trace, run_figures
-from quartz.waveform import MeasurementError, clock_figures, crossings, read_columns
+from quartz.waveform import (F_NOMINAL, MeasurementError, clock_figures, crossings, pin_figures,
+                             read_columns)
 
 STEP = 50e-9
 
@@ -131,3 +132,18 @@ def test_search_stuck_above_floor_fails():
     time, clock, bits, settled = search_record([15, 14, 13, 12], settle_at=2.9e-3)
     with pytest.raises(MeasurementError, match="no completed search"):
         run_figures(time, clock, bits, settled, 0.9)
+
+
+def test_pin_mean_offset_over_whole_periods():
+    time = np.linspace(0, 10.4 / F_NOMINAL, 20001)
+    xi = 0.2 + 0.3 * np.sin(2 * np.pi * F_NOMINAL * time)
+    xo = 0.18 - 0.15 * np.sin(2 * np.pi * F_NOMINAL * time)
+    result = pin_figures(time, xi, xo, 0.0)
+    assert result["mean_offset_mv"] == pytest.approx(20, abs=0.05)
+    assert result["amplitude_mv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_pin_figures_need_a_whole_period():
+    time = np.linspace(0, 0.5 / F_NOMINAL, 101)
+    with pytest.raises(MeasurementError, match="no whole period"):
+        pin_figures(time, time * 0, time * 0, 0.0)

@@ -1,0 +1,107 @@
+# ============================================================================
+# crossings.py             shortest block benches at the range crossings
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+
+ROOT     = Path(__file__).resolve().parent.parent
+FOLDER   = ROOT / "build" / "crossings"
+BENCHES  = ["reference_start", "squarer_start", "detector", "dac", "zin"]
+SAMPLES  = 5
+
+# ----------------------------------------------------------------------------
+# Crossings of the supply, temperature and passive ranges
+# ----------------------------------------------------------------------------
+# name                process  vdd   temp  res     cap
+CROSSINGS = [
+    ("ss_198v_70c",      "ss",    1.98, 70,   "high", "high"),
+    ("ff_162v_70c",      "ff",    1.62, 70,   "low",  "low"),
+    ("ff_198v_0c",       "ff",    1.98, 0,    "low",  "low"),
+    ("ss_passives_low",  "ss",    1.62, 0,    "low",  "low"),
+    ("ff_passives_high", "ff",    1.98, 70,   "high", "high"),
+]
+
+DESCRIPTIONS = {
+    "ss_198v_70c":      "slow devices, high supply, hot",
+    "ff_162v_70c":      "fast devices, low supply, hot",
+    "ff_198v_0c":       "fast devices, high supply, cold",
+    "ss_passives_low":  "slow devices, low res and cap, 1.62 V, 0 C",
+    "ff_passives_high": "fast devices, high res and cap, 1.98 V, 70 C",
+}
+
+
+def configuration():
+    """The IP's configuration with the crossings added as corners of their own."""
+    lines = ['include = "signoff/xo.toml"', ""]
+    for name, process, vdd, temp, res, cap in CROSSINGS:
+        lines += ["[[corner]]",
+                  f'name    = "{name}"',
+                  f'process = "{process}"',
+                  f"vdd     = {vdd}",
+                  f"temp    = {temp}",
+                  f'res     = "{res}"',
+                  f'cap     = "{cap}"',
+                  ""]
+    return "\n".join(lines)
+
+
+def read_table(path):
+    """Rows of a specification table that signoff wrote, as lists of cells."""
+    if not path.is_file():
+        raise RuntimeError(f"{path}: signoff wrote no table")
+    rows = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise RuntimeError(f"{path}: cannot read '{line}'")
+        rows.append(cells)
+    if not rows:
+        raise RuntimeError(f"{path}: the table has no rows")
+    return rows
+
+
+def main(arguments):
+    jobs = "4"
+    for argument in arguments:
+        name, _, value = argument.partition("=")
+        if name.upper() != "JOBS" or not value.isdigit() or int(value) < 1:
+            print(f"make: '{argument}' is not JOBS=N with N at least 1", file=sys.stderr)
+            return 2
+        jobs = value
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = FOLDER / "xo_crossings.toml"
+    config.write_text(configuration() + "\n")
+
+    report = ["| Crossing | Row | Worst | Unit | Status |", "|---|---|---|---|---|"]
+    for number, (name, *_) in enumerate(CROSSINGS, 1):
+        print(f"crossing {number} of {len(CROSSINGS)}: {name}, {DESCRIPTIONS[name]}", flush=True)
+        out = FOLDER / name
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
+                   "--samples", str(SAMPLES), "-j", jobs, "--out", str(out.relative_to(ROOT))]
+        status = subprocess.run(command, cwd=ROOT).returncode
+        if status != 0:
+            print(f"crossings: signoff sim failed at {name}", file=sys.stderr)
+            return 1
+        try:
+            rows = read_table(out / "spec" / "table.md")
+        except RuntimeError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+        for row, limit, worst, unit, where, least, greatest, verdict in rows:
+            if verdict.startswith("not measured") and not worst:
+                continue
+            report.append(f"| {name} | {row} ({limit}) | {worst} | {unit} | {verdict} |")
+
+    table = FOLDER / "table.md"
+    table.write_text("\n".join(report) + "\n")
+    print("\n".join(report))
+    print(f"wrote {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
