@@ -1,10 +1,10 @@
 dac: xo_dac current at every code of the search into a replica of M0
 * ============================================================================
-* dac.sp                   DAC current and smallest step, codes 2 to 15
+* dac.sp                   DAC current and smallest step, codes 3 to 15
 * ============================================================================
 * DC bench. xo_bias feeds PBIAS, the code pins come from kit buffers, and
 * IOUT flows into a diode-connected replica of M0 at about the XO level.
-* The step is given in units of the mean step from code 2 to code 15, so a
+* The step is given in units of the mean step from code 3 to code 15, so a
 * value at or below zero is a DAC that the search cannot walk.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -49,19 +49,19 @@ xm0   load  load  0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21
 
 .control
 set num_threads=1
-let current = vector(14)
+let current = vector(13)
 let index = 0
-foreach c 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach c 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
   reset
   op
   let current[index] = i(vout)
   let index = index + 1
 end
-let steps = current[1,13] - current[0,12]
-let mean_step = (current[13] - current[0]) / 13
+let steps = current[1,12] - current[0,11]
+let mean_step = (current[12] - current[0]) / 12
 let step_min_lsb = vecmin(steps) / mean_step
-let code15_na = 1e9 * current[13]
+let code15_na = 1e9 * current[12]
 echo "step_min_lsb = $&step_min_lsb"
 echo "code15_na = $&code15_na"
 .endc

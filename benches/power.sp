@@ -5,7 +5,7 @@
 * Start: the crystal's motional current at its peak for a gate amplitude of
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
 * with EN high and the detector off, as after SETTLED. The code is a
-* parameter until the model gives the calibrated code, and 2 is the code
+* parameter until the model gives the calibrated code, and 3 is the code
 * that the typical search run settles at. The figure is printed as
 * power_at_code_uw, so the power row, which asks for the calibrated code,
 * stays unmeasured. The logic's buffers and the clock load take their own
@@ -25,7 +25,7 @@
 .include crystal.spice
 
 .param vdd=1.8
-.param code=2
+.param code=3
 .param amplitude=0.27
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}

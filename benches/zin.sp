@@ -75,7 +75,7 @@ xm0r  dac_load dac_load 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35
 * ----------------------------------------------------------------------------
 * Sweep selection
 * ----------------------------------------------------------------------------
-* full_sweep = 0 runs codes 2 and 15 at the corner's supply alone, which is
+* full_sweep = 0 runs codes 3 and 15 at the corner's supply alone, which is
 * all that the mismatch rows read, in a tenth of the time.
 .param full_sweep = 1
 vsweep sweep  0     {full_sweep}
@@ -91,7 +91,7 @@ if full > 0.5
   set codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 else
   set supplies = ( $&corner_supply )
-  set codes = ( 2 15 )
+  set codes = ( 3 15 )
 end
 foreach s $supplies
   foreach c $codes

@@ -9,9 +9,11 @@ The plan of javel-quartz was reviewed against the requirements by working
 concrete cases through it by hand, at the worst corner and with real loads.
 Eleven faults came out of the first review (R1 to R11) and three more out of
 a second reading of the plan (R12 to R14). Each was fixed in the plan before
-the circuit was drawn, and no requirement was eased. Where the part that
-covers a fault is not built yet, its row says so, and the part stands on the
-sign-off's pending list.
+the circuit was drawn, and no requirement was eased. The whole circuit at
+typical was then reviewed in the same way, with short runs of its own (L1 to
+L5), and the fixes of that review and of the drawn core are in section 3.
+Where the part that covers a fault is not built yet, its row says so, and the
+part stands on the sign-off's pending list.
 
 2 Findings
 ==========

@@ -82,10 +82,9 @@ def main(arguments):
         out = FOLDER / name
         command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
                    "--samples", str(SAMPLES), "-j", jobs, "--out", str(out.relative_to(ROOT))]
-        status = subprocess.run(command, cwd=ROOT).returncode
-        if status != 0:
-            print(f"crossings: signoff sim failed at {name}", file=sys.stderr)
-            return 1
+        # signoff sim exits 1 when a row is missed, which is a result here,
+        # so only a missing table stops the run.
+        subprocess.run(command, cwd=ROOT)
         try:
             rows = read_table(out / "spec" / "table.md")
         except RuntimeError as error:

@@ -14,7 +14,7 @@ from quartz.crystal import C_PINS, F_NOMINAL
 C0_CRYSTAL  = 1.0e-12          # F, crystal shunt capacitance
 C0_TOTAL    = C0_CRYSTAL + C_PINS
 CM_CRYSTAL  = 1.943e-15        # F, motional capacitance of the specified crystal
-FLOOR_CODE  = 2
+FLOOR_CODE  = 3
 SHIFT_CODES = range(4, 16)
 
 
@@ -129,7 +129,7 @@ def main(arguments):
     table = arguments[0] if arguments else folder / "zin.data"
     supply = float(arguments[1]) if len(arguments) > 1 else float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    # The bench's short sweep (full_sweep = 0) gives codes 2 and 15 at the
+    # The bench's short sweep (full_sweep = 0) gives codes 3 and 15 at the
     # corner's supply alone, for the mismatch rows.
     short = os.environ.get("SIGNOFF_FULL_SWEEP", "1").strip() in ("0", "0.0")
     try:

@@ -10,7 +10,7 @@ import numpy as np
 
 from quartz.waveform import F_NOMINAL, MeasurementError, clock_figures, crossings, read_columns
 
-FLOOR_CODE    = 2
+FLOOR_CODE    = 3
 START_CODE    = 15
 SETTLE_GUARD  = 3          # periods skipped after SETTLED before the window
 COLUMNS       = 11         # time clk code0-3 settled det_en amp_ok xi xo

@@ -17,7 +17,7 @@ module xo_search (
 );
 
     localparam logic [3:0] CODE_MAX   = 4'd15;
-    localparam logic [3:0] CODE_FLOOR = 4'd2;
+    localparam logic [3:0] CODE_FLOOR = 4'd3;
 
     typedef enum logic [2:0] {
         BLANK   = 3'd0,

@@ -120,7 +120,7 @@ def test_figures_from_table(tmp_path):
     write_table(table, synthetic_rows())
     result = figures(read_table(table), 1.8)
     assert result["rneg_max_kohm"] == pytest.approx(600)
-    assert result["rneg_floor_kohm"] == pytest.approx(80)
+    assert result["rneg_floor_kohm"] == pytest.approx(120)
     assert result["shift_code"] == 15
     assert result["shift_ppm"] < 0
 
@@ -154,16 +154,16 @@ def test_missing_code_fails(tmp_path):
 
 
 def test_end_figures_from_short_sweep(tmp_path):
-    rows = {key: z for key, z in synthetic_rows().items() if key in ((2, 1.8), (15, 1.8))}
+    rows = {key: z for key, z in synthetic_rows().items() if key in ((3, 1.8), (15, 1.8))}
     table = tmp_path / "zin.data"
     write_table(table, rows)
     result = end_figures(read_table(table), 1.8)
     assert result["rneg_max_kohm"] == pytest.approx(600)
-    assert result["rneg_floor_kohm"] == pytest.approx(80)
+    assert result["rneg_floor_kohm"] == pytest.approx(120)
 
 
 def test_short_sweep_without_code_15_fails(tmp_path):
     table = tmp_path / "zin.data"
-    write_table(table, {(2, 1.8): synthetic_rows()[(2, 1.8)]})
+    write_table(table, {(3, 1.8): synthetic_rows()[(3, 1.8)]})
     with pytest.raises(MeasurementError, match="code 15"):
         end_figures(read_table(table), 1.8)

@@ -96,17 +96,17 @@ def test_code_trace_weights():
 
 
 def test_completed_search_gives_clock():
-    codes = list(range(15, 1, -1))
-    time, clock, bits, settled = search_record(codes + [2] * 14, settle_at=2.5e-3, periods=160)
+    codes = list(range(15, 2, -1))
+    time, clock, bits, settled = search_record(codes + [3] * 14, settle_at=2.5e-3, periods=160)
     figures, steps = run_figures(time, clock, bits, settled, 0.9)
     assert steps == codes
-    assert figures["settled_code"] == 2
+    assert figures["settled_code"] == 3
     assert abs(figures["freq_error_ppm"]) < 5
 
 
 def test_bit_skew_glitches_are_not_steps():
-    codes = list(range(15, 1, -1))
-    time, clock, bits, settled = search_record(codes + [2] * 14, settle_at=2.5e-3, periods=160)
+    codes = list(range(15, 2, -1))
+    time, clock, bits, settled = search_record(codes + [3] * 14, settle_at=2.5e-3, periods=160)
     code = code_trace(bits, 0.9)
     for edge in np.flatnonzero(np.diff(code)) + 1:
         bits[0][edge:edge + 2] = 1.8 - bits[0][edge - 1]

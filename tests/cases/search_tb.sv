@@ -60,7 +60,7 @@ module search_tb;
                            code_expected, enable_expected, settled_expected));
     endtask
 
-    // The code must never leave 2 to 15 once reset has been applied, whatever
+    // The code must never leave 3 to 15 once reset has been applied, whatever
     // the mode, since a lower code can stop the crystal.
     logic reset_seen = 1'b0;
 
@@ -68,7 +68,7 @@ module search_tb;
         reset_seen = 1'b1;
 
     always @(code)
-        if (reset_seen && (^code === 1'bx || code < 4'd2))
+        if (reset_seen && (^code === 1'bx || code < 4'd3))
             fail($sformatf("code left its range: %b", code));
 
     initial begin
@@ -179,10 +179,10 @@ module search_tb;
         label = "stuck high";
         start_search(label);
         interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
-        descend(4'd15, 4'd2, label);
-        interval(1'b1, 4'd2, 1'b1, {label, ", settles at the floor"});
+        descend(4'd15, 4'd3, label);
+        interval(1'b1, 4'd3, 1'b1, {label, ", settles at the floor"});
         for (int n = 0; n < 3; n++)
-            interval(1'b1, 4'd2, 1'b1, $sformatf("%s, held %0d", label, n));
+            interval(1'b1, 4'd3, 1'b1, $sformatf("%s, held %0d", label, n));
 
         // amplitude_ok stuck low
         label = "stuck low";
@@ -226,7 +226,7 @@ module search_tb;
         for (int value = 0; value < 16; value++) begin
             manual_code = 4'(value);
             #1;
-            expect_outputs(value < 2 ? 4'd2 : 4'(value), 1'b0, 1'b0,
+            expect_outputs(value < 3 ? 4'd3 : 4'(value), 1'b0, 1'b0,
                            $sformatf("%s code %0d, clock stopped", label, value));
         end
         manual      = 1'b0;
@@ -244,7 +244,7 @@ module search_tb;
         #2000 manual = 1'b1;
         manual_code  = 4'd0;
         #1;
-        expect_outputs(4'd2, 1'b0, 1'b0, {label, ", manual code 0"});
+        expect_outputs(4'd3, 1'b0, 1'b0, {label, ", manual code 0"});
         manual_code = 4'd9;
         #1;
         expect_outputs(4'd9, 1'b0, 1'b0, {label, ", manual code 9"});
