@@ -162,3 +162,219 @@ runs of ``signoff sim`` named in the row.
        crossing budget to 1.5 mV input-referred.
      - duty_low_amplitude and period_deviation_low_amplitude (53.7 % and
        5.0 ns at tt).
+
+3 Whole circuit and drawn core
+==============================
+
+The table below gives the findings of the review of the whole circuit at
+typical (L1 to L5) and those met while the corners, mismatch and the drawn
+core were closed (D1 to D3), with the fix and the run that covers each.
+Figures come from ``signoff sim`` runs of the benches named, with the core
+(xo_pierce, xo_dac, xo_loadcap) as the extracted layout and the other blocks
+as schematics, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the detector enabled and XI held still at 0.30 V, AMP_OK
+       ended high in 7 of 30 fixed-seed samples at tt. The detector bench
+       below, with XI at 0.2 V, found 1 of 30 high and five more tripping
+       between 150 mV and 270 mV. The comparator's low output is its tail
+       voltage, about 0.5 V, where the current-starved inverter after it
+       has no defined switching point.
+     - Breaks amplitude and rneg_calibrated
+     - A PMOS common-source second stage (MIP 0.42/4) from a two-unit
+       source on PB against a one-unit sink on DBIAS. It trips with OUT
+       about 0.5 V below VDD, far from both comparator levels.
+     - detector_low_at_zero and detector_high_at_full, 30 samples at tt,
+       ss and ff: every sample low at zero swing and high at 500 mV.
+   * - L2
+     - No bench could fail a detector stuck high, since the run reads
+       "good" at every interval either way.
+     - A broken detector passes every row
+     - A detector bench of its own: XI driven through 10 kOhm at 0.2 V
+       (the pin mean near the threshold), the swing ramped from 0 to
+       500 mV over 8 ms after 2 ms at rest. It costs 5 s of CPU per run.
+     - detector_threshold (230 mV to 390 mV, every corner) and
+       detector_threshold_sigma (at most 10 mV over 30 samples): 305 mV at
+       tt, 277 mV at ss and 354 mV at ff, sigma 5.3 mV, 4.9 mV and 5.7 mV.
+       The planted fault of the comparator's mirror moves the threshold to
+       202 mV at tt and 183 mV at ss.
+   * - L3
+     - The threshold rises with absolute temperature, 275 mV at ss to
+       355 mV at ff, which is wider than the plan's mismatch window.
+     - Costs amplitude margin
+     - None needed. The held amplitudes of section 4 stay 81 mV and
+       104 mV inside 200 mV to 500 mV with the threshold at its nominal
+       value and at 3 sigma, more than the 30 mV margin under which the
+       threshold's temperature dependence would be trimmed.
+     - ``make amplitude`` at tt, ss and ff on the extracted core, section
+       4. The model calibration at every corner is not built.
+   * - L4
+     - The detector's mean reference followed a 50 mV fall of the XI mean
+       with a 63 % time of 1.0 s at ss, as long as the calibration's wait.
+     - Biases the calibrated code
+     - The pseudo-resistor MR1 and MR2 went from 1/4 to 4/1. Under a
+       300 mV swing the 63 % time is now 67 ms at tt and 50 ms at ff, but
+       about 1.1 s at ss (0 °C), where its leakage current is lowest. The
+       model must carry the time constant.
+     - Design runs of the mean reference with a swing, outside CI. The
+       model's detector is on the pending list with these figures.
+   * - L5
+     - The feedback resistor measured 61 MOhm to 127 MOhm, not the
+       schematic comment's 0.3 GOhm, and the transient windows opened
+       after 5 ms.
+     - Comment false, CI time
+     - The comment now gives the measured values. The pin means after a
+       full swing is switched on take 4.5 ms to settle at ss, not 0.5 ms,
+       so the clock and ripple benches run twice: 4.5 ms with 400 ns
+       steps finds the large-signal pin means, and the second run starts
+       there and measures from 2 ms. Duty agrees within 0.03 points and the
+       mean offset within 0.3 mV with the single 6.3 ms run; the frequency
+       reads up to 11 ppm higher (ss), which is the residual transient of
+       both runs.
+     - clock and ripple at every corner. CI time per bench in the README.
+   * - D1
+     - The first drawing of xo_loadcap extracted 7 % above the schematic,
+       which cut the floor code to 76.4 kOhm at ss.
+     - Costs floor-code margin
+     - Units of 30 x 23 um, so the drawn cell meets the design's pin
+       capacitances (C1 4.52 pF, C2 8.91 pF extracted at tt).
+     - c2_c1_ratio in xo_loadcap's own sign-off, zin at every corner.
+   * - D2
+     - At floor code 2 the negative resistance under mismatch fell to
+       71.8 kOhm in one sample at ss devices, 1.98 V and 70 °C, under the
+       75 kOhm (1.5 Rs) that keeps the only clock running. At typical the
+       worst of 30 samples was 84.0 kOhm.
+     - Can stop the crystal
+     - The floor code is 3 in the search logic and in every bench.
+     - rneg_floor_code at every corner and rneg_floor_code_mismatch over
+       30 samples at tt. The crossings (doc/crossings.rst) read at least
+       88.8 kOhm with 5 samples each.
+   * - D3
+     - The DAC's monotonicity under mismatch was not shown.
+     - The search assumes each step raises the amplitude
+     - Common-centroid unit array with dummies at its ends.
+     - dac_monotonic, 30 samples at tt: the smallest step from code 3 to
+       15 is at least 0.59 of the mean step.
+
+4 Held amplitude and threshold
+==============================
+
+The held code c satisfies A(c - 1) < threshold <= A(c), so the held
+amplitude lies between the threshold and the next code's step above it. The
+table below gives the amplitude that each code holds, where the core's
+negative resistance falls to Rs, from ``make amplitude`` on the extracted
+core (the drive bench of the core at 100 mV to 500 mV) at each corner, with
+the detector threshold of the detector bench beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+   * - 2
+     - 134
+     - below 89
+     - 182
+   * - 3
+     - 213
+     - 164
+     - 259
+   * - 4
+     - 277
+     - 229
+     - 302
+   * - 5
+     - 327
+     - 281
+     - 358
+   * - 6
+     - 362
+     - 323
+     - 396
+   * - 7
+     - 390
+     - 352
+     - 435
+   * - 8
+     - 428
+     - 385
+     - 476
+   * - 9
+     - 457
+     - 413
+     - 507
+   * - 10
+     - 480
+     - 435
+     - above 519
+   * - 11
+     - above 481
+     - above 448
+     - above 518
+   * - 12
+     - above 481
+     - above 448
+     - above 517
+   * - 13
+     - above 480
+     - above 447
+     - above 516
+   * - 14
+     - above 479
+     - above 446
+     - above 515
+   * - 15
+     - above 478
+     - above 446
+     - above 514
+
+The threshold and the held amplitude at each corner follow in the next
+table, with the threshold at its nominal value and at 3 sigma of its
+mismatch run (30 samples). Codes 11 to 15 hold more than the drive bench's
+500 mV reaches, and code 2 lies below the floor code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (mV)
+     - Sigma (mV)
+     - Held code and amplitude, -3 sigma
+     - Nominal
+     - +3 sigma
+   * - tt
+     - 305
+     - 5.3
+     - 5, 327 mV
+     - 5, 327 mV
+     - 5, 327 mV
+   * - ss
+     - 277
+     - 4.9
+     - 5, 281 mV
+     - 5, 281 mV
+     - 6, 323 mV
+   * - ff
+     - 354
+     - 5.7
+     - 5, 358 mV
+     - 5, 358 mV
+     - 6, 396 mV
+
+The held amplitude therefore stays between 281 mV and 396 mV, 81 mV above
+200 mV and 104 mV below 500 mV. The largest step above the floor code is
+65 mV (code 3 to 4 at ss). The thresholds come from the detector bench with
+XI held at a constant mean, so the lag of the mean reference (L4) and the
+crystal's own settling are not in these figures. The amplitude row itself is
+judged by the model calibration, which is not built.

@@ -77,6 +77,7 @@ def main(arguments):
     config.write_text(configuration() + "\n")
 
     report = ["| Crossing | Row | Worst | Unit | Status |", "|---|---|---|---|---|"]
+    matrix = {}
     for number, (name, *_) in enumerate(CROSSINGS, 1):
         print(f"crossing {number} of {len(CROSSINGS)}: {name}, {DESCRIPTIONS[name]}", flush=True)
         out = FOLDER / name
@@ -94,12 +95,26 @@ def main(arguments):
             if verdict.startswith("not measured") and not worst:
                 continue
             report.append(f"| {name} | {row} ({limit}) | {worst} | {unit} | {verdict} |")
+            mark = "" if verdict.startswith("met") else " (missed)"
+            matrix.setdefault((row, limit, unit), {})[name] = worst + mark
 
     table = FOLDER / "table.md"
     table.write_text("\n".join(report) + "\n")
+    (FOLDER / "table.rst").write_text(list_table(matrix))
     print("\n".join(report))
-    print(f"wrote {table}")
+    print(f"wrote {table} and {FOLDER / 'table.rst'}")
     return 0
+
+
+def list_table(matrix):
+    """Rows against crossings as an RST list-table, for the crossings record."""
+    names = [crossing[0] for crossing in CROSSINGS]
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit"] + [f"     - {name}" for name in names]
+    for (row, limit, unit), values in matrix.items():
+        lines += [f"   * - {row}", f"     - {limit} {unit}".rstrip()]
+        lines += [f"     - {values.get(name, 'not run')}" for name in names]
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from quartz.crossings import CROSSINGS, configuration, read_table
+from quartz.crossings import CROSSINGS, configuration, list_table, read_table
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
@@ -51,3 +51,9 @@ def test_empty_table_fails(tmp_path):
     table.write_text(HEADER)
     with pytest.raises(RuntimeError, match="no rows"):
         read_table(table)
+
+
+def test_list_table_marks_misses_and_gaps():
+    matrix = {("Threshold", "at least 230", "mV"): {"ss_198v_70c": "367.49", "ff_162v_70c": "201 (missed)"}}
+    text = list_table(matrix)
+    assert "   * - Threshold\n     - at least 230 mV\n     - 367.49\n     - 201 (missed)\n     - not run" in text
