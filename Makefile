@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PHONY: all netlists
-all: netlists cosim layout-gds
+all: netlists cosim layout-gds extracted
 
 netlists: $(NETLISTS)
 
@@ -49,5 +49,5 @@ amplitude: netlists extracted
 crossings: netlists layout-gds
 	$(PYTHON) -m quartz.crossings $(if $(JOBS),JOBS=$(JOBS))
 
-test: netlists cosim
+test: netlists cosim extracted
 	$(PYTHON) -m pytest -q tests
