@@ -203,8 +203,9 @@ as schematics, unless a row says otherwise.
        (the pin mean near the threshold), the swing ramped from 0 to
        500 mV over 8 ms after 2 ms at rest. It costs 5 s of CPU per run.
      - detector_threshold (230 mV to 390 mV, every corner) and
-       detector_threshold_sigma (at most 10 mV over 30 samples): 305 mV at
-       tt, 277 mV at ss and 354 mV at ff, sigma 5.3 mV, 4.9 mV and 5.7 mV.
+       detector_threshold_sigma (at most 10 mV over 30 samples): 308 mV at
+       tt, 278 mV at ss and 354 mV at ff, sigma 5.3 mV, 5.1 mV and 5.6 mV
+       (CI run of commit 2209460).
        The planted fault of the comparator's mirror moves the threshold to
        202 mV at tt and 183 mV at ss.
    * - L3
@@ -255,15 +256,16 @@ as schematics, unless a row says otherwise.
        worst of 30 samples was 84.0 kOhm.
      - Can stop the crystal
      - The floor code is 3 in the search logic and in every bench.
-     - rneg_floor_code at every corner and rneg_floor_code_mismatch over
-       30 samples at tt. The crossings (doc/crossings.rst) read at least
-       88.8 kOhm with 5 samples each.
+     - rneg_floor_code at every corner (129 kOhm at ss) and
+       rneg_floor_code_mismatch over 30 samples at tt (at least
+       127.7 kOhm), CI run of commit 2209460. The crossings record reads at
+       least 88.8 kOhm with 5 samples at each crossing.
    * - D3
      - The DAC's monotonicity under mismatch was not shown.
      - The search assumes each step raises the amplitude
      - Common-centroid unit array with dummies at its ends.
      - dac_monotonic, 30 samples at tt: the smallest step from code 3 to
-       15 is at least 0.59 of the mean step.
+       15 is at least 0.27 of the mean step (CI run of commit 2209460).
 
 4 Held amplitude and threshold
 ==============================
@@ -271,9 +273,9 @@ as schematics, unless a row says otherwise.
 The held code c satisfies A(c - 1) < threshold <= A(c), so the held
 amplitude lies between the threshold and the next code's step above it. The
 table below gives the amplitude that each code holds, where the core's
-negative resistance falls to Rs, from ``make amplitude`` on the extracted
-core (the drive bench of the core at 100 mV to 500 mV) at each corner, with
-the detector threshold of the detector bench beside it.
+negative resistance falls to Rs, from ``make amplitude`` (the drive bench of
+the core at 100 mV to 500 mV) on the extracted core of commit 8771efb at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +343,8 @@ the detector threshold of the detector bench beside it.
 
 The threshold and the held amplitude at each corner follow in the next
 table, with the threshold at its nominal value and at 3 sigma of its
-mismatch run (30 samples). Codes 11 to 15 hold more than the drive bench's
+mismatch run (30 samples), both from the detector bench in the CI run of
+commit 2209460. Codes 11 to 15 hold more than the drive bench's
 500 mV reaches, and code 2 lies below the floor code 3.
 
 .. list-table::
@@ -354,20 +357,20 @@ mismatch run (30 samples). Codes 11 to 15 hold more than the drive bench's
      - Nominal
      - +3 sigma
    * - tt
-     - 305
+     - 308
      - 5.3
      - 5, 327 mV
      - 5, 327 mV
      - 5, 327 mV
    * - ss
-     - 277
-     - 4.9
+     - 278
+     - 5.1
      - 5, 281 mV
      - 5, 281 mV
      - 6, 323 mV
    * - ff
      - 354
-     - 5.7
+     - 5.6
      - 5, 358 mV
      - 5, 358 mV
      - 6, 396 mV

@@ -168,7 +168,7 @@ def plot_run(path, time, xi, xo, clock, code, corner):
     axes[2].step(t, code[::step], where="post", color="C3")
     axes[2].set_ylabel("code")
     axes[2].set_xlabel("time (ms)")
-    axes[0].set_title(f"javel-quartz start-up search, schematic, corner {corner}", fontsize=10)
+    axes[0].set_title(f"javel-quartz start-up search, extracted core, corner {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
