@@ -5,12 +5,12 @@
 * Start: the crystal's motional current at its peak for a gate amplitude of
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
 * with EN high. The pin means fall with the swing through Rfb, which takes
-* 4.5 ms at ss, so the bench runs twice. A first run of 4.5 ms with 400 ns
-* steps and no ripple finds the large-signal pin means, and the second run
-* starts from them (.ic on XI and XO) with 50 ns steps. Its window opens at
-* 2 ms and holds 40 periods. The ripple is a 30 mV peak-to-peak square about
-* {vdd} at 1 MHz with 2 ns edges, behind the 2 Ohm source resistance, from
-* 1.5 ms of the second run.
+* 4.5 ms at ss from the operating point, so the bench runs twice. A first
+* run of 2.5 ms with 400 ns steps and no ripple finds the large-signal pin
+* means, and the second run starts from them (.ic on XI and XO) with 50 ns
+* steps. Its window opens at 2 ms and holds 40 periods. The ripple is a
+* 30 mV peak-to-peak square about {vdd} at 1 MHz with 2 ns edges, behind the
+* 2 Ohm source resistance, from 1.5 ms of the second run.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -70,7 +70,8 @@ xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 * Start of the second run at the large-signal pin means
 * ----------------------------------------------------------------------------
 * The first run also starts from these values, which lie near the means at
-* every corner, so that it settles within its 4.5 ms.
+* every corner, so that its means settle within 1 mV of their final values
+* by 2.5 ms.
 .param xi_start=0.25
 .param xo_start=0.23
 .ic v(xi)={xi_start} v(xo)={xo_start}
@@ -83,9 +84,9 @@ alterparam ripple_start=1
 reset
 save xi xo
 option reltol=1e-3
-tran 400n 4.5m 0 400n
-meas tran xi_mean avg v(xi) from=4.256m to=4.5m
-meas tran xo_mean avg v(xo) from=4.256m to=4.5m
+tran 400n 2.5m 0 400n
+meas tran xi_mean avg v(xi) from=2.256m to=2.5m
+meas tran xo_mean avg v(xo) from=2.256m to=2.5m
 
 * second run from those means
 alterparam xi_start=$&xi_mean

@@ -235,12 +235,13 @@ as schematics, unless a row says otherwise.
      - Comment false, CI time
      - The comment now gives the measured values. The pin means after a
        full swing is switched on take 4.5 ms to settle at ss, not 0.5 ms,
-       so the clock and ripple benches run twice: 4.5 ms with 400 ns
-       steps finds the large-signal pin means, and the second run starts
-       there and measures from 2 ms. Duty agrees within 0.03 points and the
-       mean offset within 0.3 mV with the single 6.3 ms run; the frequency
-       reads up to 11 ppm higher (ss), which is the residual transient of
-       both runs.
+       so the clock and ripple benches run twice. A first run of 2.5 ms
+       with 400 ns steps, started near the final means, finds the
+       large-signal pin means within 1 mV, and the second run starts there
+       and measures from 2 ms. Duty agrees within 0.03 points and the mean
+       offset within 0.3 mV with the single 6.3 ms run. The frequency reads
+       up to 11 ppm higher (ss), which is the residual transient of both
+       runs. The run bench now stops at 15.5 ms, 55 periods after SETTLED.
      - clock and ripple at every corner. CI time per bench in the README.
    * - D1
      - The first drawing of xo_loadcap extracted 7 % above the schematic,
