@@ -205,7 +205,7 @@ as schematics, unless a row says otherwise.
      - detector_threshold (230 mV to 390 mV, every corner) and
        detector_threshold_sigma (at most 10 mV over 30 samples): 308 mV at
        tt, 278 mV at ss and 354 mV at ff, sigma 5.3 mV, 5.1 mV and 5.6 mV
-       (CI run of commit 2209460).
+       (CI run of commit be7c721).
        The planted fault of the comparator's mirror moves the threshold to
        202 mV at tt and 183 mV at ss.
    * - L3
@@ -259,14 +259,14 @@ as schematics, unless a row says otherwise.
      - The floor code is 3 in the search logic and in every bench.
      - rneg_floor_code at every corner (129 kOhm at ss) and
        rneg_floor_code_mismatch over 30 samples at tt (at least
-       127.7 kOhm), CI run of commit 2209460. The crossings record reads at
+       127.7 kOhm), CI run of commit be7c721. The crossings record reads at
        least 88.8 kOhm with 5 samples at each crossing.
    * - D3
      - The DAC's monotonicity under mismatch was not shown.
      - The search assumes each step raises the amplitude
      - Common-centroid unit array with dummies at its ends.
      - dac_monotonic, 30 samples at tt: the smallest step from code 3 to
-       15 is at least 0.27 of the mean step (CI run of commit 2209460).
+       15 is at least 0.27 of the mean step (CI run of commit be7c721).
 
 4 Held amplitude and threshold
 ==============================
@@ -345,7 +345,7 @@ corner.
 The threshold and the held amplitude at each corner follow in the next
 table, with the threshold at its nominal value and at 3 sigma of its
 mismatch run (30 samples), both from the detector bench in the CI run of
-commit 2209460. Codes 11 to 15 hold more than the drive bench's
+commit be7c721. Codes 11 to 15 hold more than the drive bench's
 500 mV reaches, and code 2 lies below the floor code 3.
 
 .. list-table::

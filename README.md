@@ -40,7 +40,7 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 2209460 on a clean clone, which ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit be7c721 on a clean clone, which ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -50,11 +50,11 @@ The table below is the specification table (build/signoff/xo/spec/table.md) of t
 | Gate-node amplitude after calibration (model) | at least 200, at most 500 |  | mV |  |  |  | not measured |  |
 | Model against transistors, negative resistance, codes 4 to 15 | at most 10 |  | % |  |  |  | not measured |  |
 | Supply power, steady state at the calibrated code | at most 1.2 |  | uW |  |  |  | not measured |  |
-| Output duty cycle | at least 40, at most 60 | 53.668 | % | ff | 52.944 | 53.668 | met | extracted core, other blocks schematic |
-| Output duty cycle under mismatch | at least 40, at most 60 | 55.989 | % | tt sample 17 | 51.371 | 55.989 | met | extracted core, other blocks schematic |
-| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.464 | ns | ff | 5.615 | 17.464 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -21.973 | ppm | tt | -21.973 | -21.973 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -45.54 | ppm | ss | -45.54 | -22.497 | met | extracted core, other blocks schematic |
+| Output duty cycle | at least 40, at most 60 | 53.668 | % | ff | 52.943 | 53.668 | met | extracted core, other blocks schematic |
+| Output duty cycle under mismatch | at least 40, at most 60 | 55.989 | % | tt sample 17 | 51.372 | 55.989 | met | extracted core, other blocks schematic |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.463 | ns | ff | 5.6135 | 17.463 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -21.232 | ppm | tt | -21.232 | -21.232 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -47.931 | ppm | ss | -47.931 | -23.034 | met | extracted core, other blocks schematic |
 | Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met | schematic |
 | Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met | schematic |
 | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met | schematic |
@@ -67,9 +67,9 @@ The table below is the specification table (build/signoff/xo/spec/table.md) of t
 | Valid clock after a 1 mV kick (model) | at most 400 |  | ms |  |  |  | not measured (stretch) |  |
 | Settled code after a 1 mV kick (model) | at most 4 |  | s |  |  |  | not measured (stretch) |  |
 | Supply power, steady state at the calibrated code | at most 0.6 |  | uW |  |  |  | not measured (stretch) |  |
-| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.735 | % | ff amplitude=0.2 | 53.073 | 53.735 | met | extracted core, other blocks schematic |
-| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.436 | ns | ff amplitude=0.2 | 4.8334 | 12.436 | met | extracted core, other blocks schematic |
-| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 30.155 | mV | ff | 21.554 | 30.155 | met | extracted core, other blocks schematic |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.735 | % | ff amplitude=0.2 | 53.072 | 53.735 | met | extracted core, other blocks schematic |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.437 | ns | ff amplitude=0.2 | 4.834 | 12.437 | met | extracted core, other blocks schematic |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 30.155 | mV | ff | 21.55 | 30.155 | met | extracted core, other blocks schematic |
 | AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met | schematic |
 | AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | schematic |
 | Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 354.28 | mV | ff | 278.13 | 354.28 | met | schematic |
@@ -135,22 +135,22 @@ A bad value stops a command with a one-line message and writes no file. CORNER i
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac and xo_loadcap). It passes with an empty HOME.
 
-The `.ci/run` of commit 2209460 on a clean clone took 22.4 minutes of wall time and 143.4 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. The following table gives each bench's share of that run. A run's time is the time from its deck to its last output, summed over the bench's runs, and includes the wait for a shared core.
+The `.ci/run` of commit be7c721 on a clean clone took 24.1 minutes of wall time and 134.3 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. The following table gives each bench's share of that run. A run's time is the time from its deck to its last output, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
 
 | Bench | Runs | Longest run (min) | Sum of run times (min) |
 |---|---|---|---|
-| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 2.6 | 86.7 |
-| run | 3 | 11.8 | 34.8 |
-| ripple | 6 (3 corners, 3 at 200 mV) | 3.7 | 20.9 |
-| detector | 93 (3 corners, 30 mismatch samples at each) | 0.1 | 7.8 |
-| power | 1 | 2.4 | 2.4 |
-| zin | 33 (3 corners, 30 short mismatch samples) | 0.3 | 1.8 |
-| dac | 30 mismatch samples | 0.03 | 0.9 |
-| squarer_start, reference_start, reference_loop | 9 | 0.1 | 0.5 |
-| planted detector fault | 3 | 0.1 | 0.2 |
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 3.2 | 78.0 |
+| run | 3 | 14.1 | 41.5 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 4.6 | 25.4 |
+| detector | 93 (3 corners, 30 mismatch samples at each) | 0.3 | 11.8 |
+| power | 1 | 3.8 | 3.8 |
+| zin | 33 (3 corners, 30 short mismatch samples) | 0.9 | 3.7 |
+| dac | 30 mismatch samples | 0.1 | 1.2 |
+| squarer_start, reference_start, reference_loop | 9 | 0.1 | 0.7 |
+| planted detector fault | 3 | 0.1 | 0.3 |
 | xo_pierce, xo_dac, xo_loadcap with DRC, LVS and extraction | 9 | under 0.1 | under 1 |
 
-The clock and ripple benches run twice within one deck. A first run of 4.5 ms with 400 ns steps finds the large-signal pin means, and the second starts there and measures from 2 ms, which takes a run from 126,000 steps of 50 ns to 11,000 steps of 400 ns and 64,000 of 50 ns.
+The clock and ripple benches run twice within one deck. A first run of 2.5 ms with 400 ns steps, started near the final pin means, finds the large-signal means within 1 mV, and the second starts there and measures from 2 ms. That takes a run from 126,000 steps of 50 ns to 6,250 steps of 400 ns and 64,000 of 50 ns.
 
 ## 6 Documents
 
