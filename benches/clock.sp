@@ -6,9 +6,10 @@
 * 270 mV, every capacitor uncharged, the circuit at its DC operating point
 * with EN high. The pin means fall with the swing through Rfb, which takes
 * 4.5 ms at ss from the operating point, so the bench runs twice. A first
-* run of 2.5 ms with 400 ns steps finds the large-signal pin means, and the second run starts from
-* them (.ic on XI and XO) with 50 ns steps. Its window opens at 2 ms, when
-* the residual pin transient has settled, and holds 40 periods.
+* run of 2.5 ms with 400 ns steps finds the large-signal pin means, and the
+* second run starts from them (.ic on XI and XO) with 50 ns steps. Its window
+* opens at 2 ms, when the residual pin transient has settled, and holds 40
+* periods.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
