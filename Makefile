@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 NETLISTS = $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PHONY: all netlists
-all: netlists cosim layout-gds extracted
+all: netlists cosim model-library layout-gds extracted
 
 netlists: $(NETLISTS)
 

@@ -9,7 +9,10 @@
 * run of 2.5 ms with 400 ns steps finds the large-signal pin means, and the
 * second run starts from them (.ic on XI and XO) with 50 ns steps. Its window
 * opens at 2 ms, when the residual pin transient has settled, and holds 40
-* periods.
+* periods. Mismatch samples judge the duty cycle alone, so their second run
+* takes 100 ns steps, the longest the transistor benches use, and their
+* frequency figure carries the integrator's pull of about -25 ppm. Their duty
+* cycle reads within 0.08 points of the 50 ns figure (samples 1 and 2 at tt).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -74,6 +77,12 @@ xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 .param xo_start=0.23
 .ic v(xi)={xi_start} v(xo)={xo_start}
 
+* ----------------------------------------------------------------------------
+* Mismatch switch for the control section
+* ----------------------------------------------------------------------------
+vmismatch mm    0     {MC_MM_SWITCH}
+rmismatch mm    0     1meg
+
 .control
 set num_threads=1
 
@@ -91,7 +100,12 @@ reset
 destroy all
 save clk_b xi xo
 option reltol=1e-4
-tran 50n 3.2m 0 50n
+let mismatch = @vmismatch[dc]
+set step = 50n
+if mismatch gt 0.5
+  set step = 100n
+end
+tran $step 3.2m 0 $step
 set wr_singlescale
 wrdata clock.data clk_b xi xo
 .endc

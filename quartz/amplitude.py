@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from quartz import deck, waveform
+from quartz import deck, progress, waveform
 from quartz.crystal import F_NOMINAL
 from quartz.units import InputError
 
@@ -59,10 +59,11 @@ def held_amplitude(rows, rs=RS_CRYSTAL):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_code(corner, code):
+def run_code(corner, code, monitor=None):
     folder = deck.ROOT / "build" / "make" / "amplitude" / corner["name"] / f"code{code}"
     try:
-        deck.simulate("amplitude", {"CORNER": corner, "CODE": code}, folder)
+        deck.simulate("amplitude", {"CORNER": corner, "CODE": code}, folder,
+                      monitor=monitor, name=f"code {code}", count=len(AMPLITUDES))
     except waveform.MeasurementError as error:
         raise MeasurementError(f"code {code}: {error}") from None
     return read_code(folder, code)
@@ -90,8 +91,9 @@ def main(arguments):
 
     corner = values["CORNER"]
     try:
-        with ThreadPoolExecutor(values["JOBS"]) as pool:
-            results = dict(zip(CODES, pool.map(lambda c: run_code(corner, c), CODES)))
+        with progress.Monitor(f"amplitude {corner['name']}", len(CODES)) as monitor, \
+                ThreadPoolExecutor(values["JOBS"]) as pool:
+            results = dict(zip(CODES, pool.map(lambda c: run_code(corner, c, monitor), CODES)))
     except MeasurementError as error:
         print(f"amplitude: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,10 @@
 
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
+from quartz import progress
 
 ROOT     = Path(__file__).resolve().parent.parent
 FOLDER   = ROOT / "build" / "crossings"
@@ -63,6 +65,42 @@ def read_table(path):
     return rows
 
 
+# ----------------------------------------------------------------------------
+# signoff runs
+# ----------------------------------------------------------------------------
+class Crossing:
+    """ngspice runs that signoff sim has begun in the folder of one crossing."""
+
+    def __init__(self, out):
+        self.spec  = out / "spec"
+        self.begun = 0
+
+    def read(self):
+        self.begun = sum(1 for _ in self.spec.glob("*/*/run.log"))
+
+    def describe(self, short=False):
+        return f"{self.begun} ngspice runs begun"
+
+
+def run_signoff(command, name, monitor, out):
+    """signoff sim with its output passed above the progress line."""
+
+    def relay(pipe, stream):
+        for line in pipe:
+            monitor.note(line.rstrip("\n"), stream)
+
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, errors="replace")
+    relays = [threading.Thread(target=relay, args=(process.stdout, sys.stdout)),
+              threading.Thread(target=relay, args=(process.stderr, sys.stderr))]
+    for thread in relays:
+        thread.start()
+    status = progress.follow(process, Crossing(out), monitor, name, passing=(0, 1))
+    for thread in relays:
+        thread.join()
+    return status
+
+
 def main(arguments):
     jobs = "4"
     for argument in arguments:
@@ -78,25 +116,27 @@ def main(arguments):
 
     report = ["| Crossing | Row | Worst | Unit | Status |", "|---|---|---|---|---|"]
     matrix = {}
-    for number, (name, *_) in enumerate(CROSSINGS, 1):
-        print(f"crossing {number} of {len(CROSSINGS)}: {name}, {DESCRIPTIONS[name]}", flush=True)
-        out = FOLDER / name
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
-                   "--samples", str(SAMPLES), "-j", jobs, "--out", str(out.relative_to(ROOT))]
-        # signoff sim exits 1 when a row is missed, which is a result here,
-        # so only a missing table stops the run.
-        subprocess.run(command, cwd=ROOT)
-        try:
-            rows = read_table(out / "spec" / "table.md")
-        except RuntimeError as error:
-            print(f"crossings: {error}", file=sys.stderr)
-            return 1
-        for row, limit, worst, unit, where, least, greatest, verdict in rows:
-            if verdict.startswith("not measured") and not worst:
-                continue
-            report.append(f"| {name} | {row} ({limit}) | {worst} | {unit} | {verdict} |")
-            mark = "" if verdict.startswith("met") else " (missed)"
-            matrix.setdefault((row, limit, unit), {})[name] = worst + mark
+    with progress.Monitor("crossings", len(CROSSINGS)) as monitor:
+        for number, (name, *_) in enumerate(CROSSINGS, 1):
+            monitor.note(f"crossing {number} of {len(CROSSINGS)}: {name}, {DESCRIPTIONS[name]}", sys.stdout)
+            out = FOLDER / name
+            command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", name,
+                       "--samples", str(SAMPLES), "-j", jobs, "--out", str(out.relative_to(ROOT))]
+
+            # signoff sim exits 1 when a row is missed, which is a result here,
+            # so only a missing table stops the run.
+            run_signoff(command, name, monitor, out)
+            try:
+                rows = read_table(out / "spec" / "table.md")
+            except RuntimeError as error:
+                monitor.note(f"crossings: {error}")
+                return 1
+            for row, limit, worst, unit, where, least, greatest, verdict in rows:
+                if verdict.startswith("not measured") and not worst:
+                    continue
+                report.append(f"| {name} | {row} ({limit}) | {worst} | {unit} | {verdict} |")
+                mark = "" if verdict.startswith("met") else " (missed)"
+                matrix.setdefault((row, limit, unit), {})[name] = worst + mark
 
     table = FOLDER / "table.md"
     table.write_text("\n".join(report) + "\n")

@@ -2,6 +2,7 @@
 # deck.py                  user runs of the zin and run benches
 # ============================================================================
 
+import contextlib
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from quartz import impedance, search_run, waveform
+from quartz import impedance, progress, search_run, waveform
 from quartz.units import InputError
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -113,17 +114,30 @@ def deck_text(bench, values):
     return "\n".join([source[0]] + header(corner) + overrides + body[:end] + overrides + body[end:]) + "\n"
 
 
-def simulate(bench, values, folder=None):
+def simulate(bench, values, folder=None, stop=None, monitor=None, name=None, count=None):
+    """Run a bench at one corner and return its folder, with its progress on stderr.
+
+    The stop time of a transient is read from the deck's tran lines unless
+    stop gives it in seconds. Without a monitor the run draws its own
+    progress line. A sweep passes its monitor and the name of the run in it,
+    and count when the deck loops over several transients.
+    """
     folder = folder or ROOT / "build" / "make" / bench / values["CORNER"]["name"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
-    deck.write_text(deck_text(bench, values))
+    text = deck_text(bench, values)
+    deck.write_text(text)
     environment = dict(os.environ, ROOT=str(ROOT))
-    with (folder / f"{bench}.log").open("w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+    title = f"{bench} {values['CORNER']['name']}"
+    log = folder / f"{bench}.log"
+    run = progress.Transient.of_deck(log, text, stop, count)
+    shown = contextlib.nullcontext(monitor) if monitor else progress.Monitor(title)
+    with log.open("w") as output, shown as lines:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        status = progress.follow(process, run, lines, name or title)
     if status != 0:
-        raise waveform.MeasurementError(f"ngspice failed, see {folder / (bench + '.log')}")
+        raise waveform.MeasurementError(f"ngspice failed, see {log}")
     return folder
 
 

@@ -41,17 +41,11 @@ def sequence(time, code, minimum=MINIMUM_DWELL):
     return steps
 
 
-def run_figures(time, clock, bits, settled, level):
-    code = code_trace(bits, level)
+def check_walk(time, code, rises):
+    """Codes from 15 to the held one, failing unless the search completed."""
     steps = sequence(time, code)
-    rises = crossings(time, settled, level, rising=True)
-    figures = {
-        "settled_code":   int(code[-1]),
-        "code_changes":   len(steps) - 1,
-        "settled_ms":     1e3 * rises[0] if len(rises) else -1.0,
-    }
 
-    # the run holds only if the code left 15 one step at a time and SETTLED rose there
+    # the search holds only if the code left 15 one step at a time and SETTLED rose there
     walk = [c for c in steps if c != 0]
     if START_CODE not in walk or not len(rises):
         raise MeasurementError(f"no completed search: codes {steps}, SETTLED rises {len(rises)}")
@@ -66,6 +60,19 @@ def run_figures(time, clock, bits, settled, level):
         raise MeasurementError(f"no completed search: settled part way down at {walk[-1]}")
     if np.any(code[time >= rises[0]] != walk[-1]):
         raise MeasurementError("code moved after SETTLED")
+    return walk
+
+
+def run_figures(time, clock, bits, settled, level):
+    code = code_trace(bits, level)
+    steps = sequence(time, code)
+    rises = crossings(time, settled, level, rising=True)
+    figures = {
+        "settled_code":   int(code[-1]),
+        "code_changes":   len(steps) - 1,
+        "settled_ms":     1e3 * rises[0] if len(rises) else -1.0,
+    }
+    check_walk(time, code, rises)
 
     period = 1 / F_NOMINAL
     clock_result = clock_figures(time, clock, level, start=rises[0] + SETTLE_GUARD * period)

@@ -1,12 +1,15 @@
 # ============================================================================
-# test_crossings.py        crossing corners and the table reader
+# test_crossings.py        crossing corners, table reader and signoff relay
 # ============================================================================
 
+import io
+import sys
 import tomllib
 
 import pytest
 
-from quartz.crossings import CROSSINGS, configuration, list_table, read_table
+from quartz import progress
+from quartz.crossings import CROSSINGS, Crossing, configuration, list_table, read_table, run_signoff
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
@@ -57,3 +60,23 @@ def test_list_table_marks_misses_and_gaps():
     matrix = {("Threshold", "at least 230", "mV"): {"ss_198v_70c": "367.49", "ff_162v_70c": "201 (missed)"}}
     text = list_table(matrix)
     assert "   * - Threshold\n     - at least 230 mV\n     - 367.49\n     - 201 (missed)\n     - not run" in text
+
+
+def test_signoff_output_passes_above_the_progress_line(capsys, tmp_path):
+    script = "import sys; print('zin ss_198v_70c: rneg_max_kohm=577.71'); print('no model', file=sys.stderr); sys.exit(1)"
+    stream = io.StringIO()
+    with progress.Monitor("crossings", len(CROSSINGS), stream) as monitor:
+        assert run_signoff([sys.executable, "-c", script], "ss_198v_70c", monitor, tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "zin ss_198v_70c: rneg_max_kohm=577.71\n"
+    assert captured.err == "no model\n"
+    assert stream.getvalue().endswith("crossings: ss_198v_70c done, 1 of 5 runs done, 0 s\n")
+
+
+def test_crossing_counts_the_runs_begun(tmp_path):
+    for point in ["ss_198v_70c", "ss_198v_70c_sample_1"]:
+        (tmp_path / "spec" / "zin" / point).mkdir(parents=True)
+        (tmp_path / "spec" / "zin" / point / "run.log").write_text("")
+    crossing = Crossing(tmp_path)
+    crossing.read()
+    assert crossing.describe() == "2 ngspice runs begun"

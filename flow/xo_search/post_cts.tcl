@@ -1,0 +1,15 @@
+# ============================================================================
+# post_cts.tcl             timing repair against the built clock tree
+# ============================================================================
+
+set ::clock_tree_built 1
+source $::env(SEARCH_SDC_FILE)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if { $result != 0 } {
+  error "Detailed placement after timing repair failed: $message"
+}
+check_placement -verbose

@@ -1,0 +1,72 @@
+# ============================================================================
+# power.py                 supply power at the calibrated code
+# ============================================================================
+
+import sys
+
+from quartz import blocks, calibrate, calibration
+
+AMPLITUDE   = 0.27        # V, crystal start, about what the held codes keep
+MEAN_WINDOW = (5e-3, 6e-3)
+
+
+def power_lines(setup, code):
+    """Whole analog circuit and crystal, with the logic's buffers on a supply of their own."""
+    return setup.transistor_lines() + [f".param code={code}"] + blocks.code_bits() + [
+        "vsup  vdd_s  0      {vdd}",
+        "rsup  vdd_s  vdd    2",
+        "vlog  vdd_l  0      {vdd}",
+        "ven   en_s   0      {vdd}",
+        "ren   en_s   en     10k",
+        "vdet  det_s  0      0",
+        "rdet  det_s  det_a  10k",
+        "xbd   det_a  0 0 vdd_l vdd_l det sky130_fd_sc_hd__buf_1",
+    ] + [line for k in range(4) for line in (
+        f"vc{k}   c{k}_s   0      {{vdd*bit{k}}}",
+        f"rc{k}   c{k}_s   c{k}_a   10k",
+        f"xb{k}   c{k}_a   0 0 vdd_l vdd_l code{k} sky130_fd_sc_hd__buf_1")] + [
+        "xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake reset_n xo_analog",
+        f".include {blocks.ROOT / 'benches' / 'crystal.spice'}",
+        f"xxtal xi xo 0 crystal ag={AMPLITUDE}",
+        "xclk  clk    0 0 vdd_l vdd_l clk_b   sky130_fd_sc_hd__buf_1",
+        "xamp  amp_ok 0 0 vdd_l vdd_l amp_b   sky130_fd_sc_hd__buf_1",
+        "xawk  awake  0 0 vdd_l vdd_l awake_b sky130_fd_sc_hd__buf_1",
+        ".options reltol=1e-4 trtol=1",
+    ]
+
+
+def transistor_power(setup, code):
+    """Mean supply power of the analog circuit, detector off, from a transient."""
+    start, stop = MEAN_WINDOW
+    control = ["save i(vsup) vdd_s",
+               f"tran 100n {stop} 0 100n",
+               f"meas tran supply_current avg i(vsup) from={start} to={stop}",
+               f"meas tran supply_voltage avg v(vdd_s) from={start} to={stop}",
+               "let power = -supply_current * supply_voltage",
+               "echo \"$&power\" > power.data"]
+    setup.run("power_transistors", "supply power at the calibrated code", power_lines(setup, code),
+              control, ["power.data"])
+    return float((setup.folder / "power.data").read_text().split()[0])
+
+
+def main(arguments):
+    try:
+        setup = blocks.Setup.from_environment("tt", blocks.ROOT / "build" / "make" / "power" / "tt")
+        parameters, _ = calibrate.fitted_model(setup)
+        record = calibration.run_calibration(setup.child("calibration"), dict(parameters, offset=0.0),
+                                             "calibration")
+        result = calibration.calibration_figures(record, setup.vdd)
+        power = transistor_power(setup, result["code"])
+    except (blocks.SimulationError, calibration.search_run.MeasurementError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+
+    # the code comes from the model, the power from the extracted core at that code
+    print("code_sequence: " + " ".join(str(c) for c in result["walk"]))
+    print(f"calibrated_code = {result['code']}")
+    print(f"power_uw = {1e6 * power:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
