@@ -9,10 +9,13 @@
 * run of 2.5 ms with 400 ns steps finds the large-signal pin means, and the
 * second run starts from them (.ic on XI and XO) with 50 ns steps. Its window
 * opens at 2 ms, when the residual pin transient has settled, and holds 40
-* periods. Mismatch samples judge the duty cycle alone, so their second run
-* takes 100 ns steps, the longest the transistor benches use, and their
-* frequency figure carries the integrator's pull of about -25 ppm. Their duty
-* cycle reads within 0.08 points of the 50 ns figure (samples 1 and 2 at tt).
+* periods, which the second run writes alone. Mismatch samples judge the
+* duty cycle alone, so their second run takes 100 ns steps, the longest the
+* transistor benches use, and its window of 40 periods opens at 1.5 ms. Their
+* frequency figure carries the integrator's pull of about -25 ppm and the
+* residual pin transient. Their duty cycle reads within 0.08 points of the
+* 50 ns figure (samples 1 and 2 at tt), and a window from 1.5 ms reads within
+* 0.03 points of one from 2 ms.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -102,10 +105,14 @@ save clk_b xi xo
 option reltol=1e-4
 let mismatch = @vmismatch[dc]
 set step = 50n
+set from = 2m
+set until = 3.2m
 if mismatch gt 0.5
   set step = 100n
+  set from = 1.5m
+  set until = 2.7m
 end
-tran $step 3.2m 0 $step
+tran $step $until $from $step
 set wr_singlescale
 wrdata clock.data clk_b xi xo
 .endc

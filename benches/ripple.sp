@@ -8,9 +8,12 @@
 * 4.5 ms at ss from the operating point, so the bench runs twice. A first
 * run of 2.5 ms with 400 ns steps and no ripple finds the large-signal pin
 * means, and the second run starts from them (.ic on XI and XO) with 50 ns
-* steps. Its window opens at 2 ms and holds 40 periods. The ripple is a
+* steps. Its window opens at 1.5 ms and holds 40 periods. The ripple is a
 * 30 mV peak-to-peak square about {vdd} at 1 MHz with 2 ns edges, behind the
-* 2 Ohm source resistance, from 1.5 ms of the second run.
+* 2 Ohm source resistance, from 1.0 ms of the second run. The period
+* deviation read this way lies within 0.5 ns of a window from 2 ms (ss, ff
+* and ff at 200 mV), while the frequency and duty printed here carry the
+* residual pin transient and are judged by the clock bench.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,7 +30,7 @@
 .param vdd=1.8
 .param code=4
 .param amplitude=0.27
-.param ripple_start=1.5m
+.param ripple_start=1.0m
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}
@@ -91,12 +94,12 @@ meas tran xo_mean avg v(xo) from=2.256m to=2.5m
 * second run from those means
 alterparam xi_start=$&xi_mean
 alterparam xo_start=$&xo_mean
-alterparam ripple_start=1.5m
+alterparam ripple_start=1.0m
 reset
 destroy all
 save clk_b xi xo
 option reltol=1e-4
-tran 50n 3.2m 0 50n
+tran 50n 2.7m 0 50n
 set wr_singlescale
 wrdata ripple.data clk_b xi xo
 .endc

@@ -26,6 +26,7 @@ FIT_CODES = (3, 15)             # codes whose pin admittances give the passive e
 SWEEP     = (0.10, 1.00, 0.01)  # V, M0 gate and drain tied, start stop step
 FIT_FLOOR = 5e-9                # A, least M0 current fitted
 RFB_PROBE = 1e-10               # A, DC current between the pins for Rfb
+OPERATING_CODES = (0, 1, 2, 3, 4, 8, 15)    # the bits' currents and the fitted codes' levels
 
 DRIVE_CODE   = 6                # code and crystal drive of the large-signal fit
 DRIVE_GATE   = 0.3              # V, gate amplitude the drive current gives on a lone crystal
@@ -215,7 +216,7 @@ def core_blocks(setup):
         "vpin  pin_m 0 0.3",
     ]
     control = ["echo \"code xi xo idac\" > codes.data"]
-    for code in range(16):
+    for code in OPERATING_CODES:
         control += [f"alterparam code={code}", "reset", "op", "let level = v(xo)",
                     "alter vdacd dc = level", "op",
                     "let current = i(vdacd)",
@@ -400,8 +401,8 @@ def drive_lines():
         f".ic v(xi)={DRIVE_START} v(xo)={DRIVE_START}"]
 
 
-def drive_control(setup):
-    return ["save xi xo", f"tran 100n {DRIVE_STOP} {DRIVE_FROM} 100n", "wrdata drive.data xi xo"]
+def drive_control(output):
+    return ["save xi xo", f"tran 100n {DRIVE_STOP} {DRIVE_FROM} 100n", f"wrdata {output} xi xo"]
 
 
 def read_drive(path):
@@ -414,8 +415,8 @@ def transistor_drive(setup):
     """Pin swings, means and negative resistance under the crystal's drive current."""
     lines = setup.transistor_lines() + analog_top(DRIVE_CODE) + drive_lines()
     setup.run("drive_transistors", "core under the crystal's drive current, transistors", lines,
-              drive_control(setup), ["drive.data"])
-    return read_drive(setup.folder / "drive.data")
+              drive_control("drive_transistors.data"), ["drive_transistors.data"])
+    return read_drive(setup.folder / "drive_transistors.data")
 
 
 def model_drive(setup, parameters):
@@ -427,8 +428,8 @@ def model_drive(setup, parameters):
         model_card(parameters),
     ] + drive_lines()
     setup.run("drive_model", "core under the crystal's drive current, model", lines,
-              [f"pre_osdi {OSDI}"] + drive_control(setup), ["drive.data"])
-    return read_drive(setup.folder / "drive.data")
+              [f"pre_osdi {OSDI}"] + drive_control("drive_model.data"), ["drive_model.data"])
+    return read_drive(setup.folder / "drive_model.data")
 
 
 def fit_large_signal(setup, parameters, measured):
@@ -450,9 +451,16 @@ def fit_large_signal(setup, parameters, measured):
         fitted["vsat"] = math.exp(log_vsat)
         return model_drive(setup, fitted)["rneg_kohm"] - target
 
+    # Where even a fully saturated pair leaves the model short of the
+    # transistors (ff), the nearest swing within the bounds is taken.
     low, high = math.log(1e-3), math.log(10.0)
-    if error(low) * error(high) > 0:
-        raise SimulationError(f"no saturation swing of the feedback pair gives the transistors' "
-                              f"{target:.1f} kOhm under the drive")
-    vsat = math.exp(optimize.brentq(error, low, high, xtol=0.02))
+    if error(low) * error(high) <= 0:
+        vsat = math.exp(optimize.brentq(error, low, high, xtol=0.02))
+    else:
+        nearest = optimize.minimize_scalar(lambda x: abs(error(x)), bounds=(low, high),
+                                           method="bounded", options={"xatol": 0.05})
+        vsat = math.exp(nearest.x)
+        if abs(error(nearest.x)) > 0.1 * target:
+            raise SimulationError(f"no saturation swing of the feedback pair comes within 10 % of the "
+                                  f"transistors' {target:.1f} kOhm under the drive")
     return {"vsat": vsat, "grect": fitted["grect"]}

@@ -50,9 +50,10 @@ def calibration_lines(setup, parameters, wait_select, amplitude):
         ".model input_bridge  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
         ".model output_bridge dac_bridge out_low=0 out_high={vdd}",
         f".model search_logic  d_cosim simulation=\"{blocks.ROOT / 'build' / 'verilator' / 'xo_search_cosim.so'}\"",
-        # reltol 3e-3 takes a sixth off the run against 1e-3, mostly in the
-        # steps after each clock edge, and moved the held amplitude at ss by 0.9 mV
-        ".options method=trap reltol=3e-3 interp",
+        # reltol 5e-3 takes a third off the run against 1e-3, mostly in the
+        # steps after each clock edge, and moved the held amplitude at ss by
+        # 1.5 mV with the same walk of codes
+        ".options method=trap reltol=5e-3 interp",
     ]
 
 
