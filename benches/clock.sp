@@ -9,10 +9,10 @@
 * run of 2.5 ms with 400 ns steps finds the large-signal pin means, and the
 * second run starts from them (.ic on XI and XO) with 50 ns steps. Its window
 * opens at 2 ms, when the residual pin transient has settled, and holds 40
-* periods, which the second run writes alone. Mismatch samples judge the
-* duty cycle alone, so their second run takes 100 ns steps, the longest the
-* transistor benches use, and its window of 40 periods opens at 1.5 ms. Their
-* frequency figure carries the integrator's pull of about -25 ppm and the
+* periods, which the second run writes alone. Mismatch samples, and runs
+* with duty_only set, judge the duty cycle alone, so their second run takes
+* 100 ns steps, the longest the transistor benches use, and its window of 40
+* periods opens at 1.5 ms. Their frequency figure carries the integrator's pull of about -25 ppm and the
 * residual pin transient. Their duty cycle reads within 0.08 points of the
 * 50 ns figure (samples 1 and 2 at tt), and a window from 1.5 ms reads within
 * 0.03 points of one from 2 ms.
@@ -81,10 +81,13 @@ xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 .ic v(xi)={xi_start} v(xo)={xo_start}
 
 * ----------------------------------------------------------------------------
-* Mismatch switch for the control section
+* Mismatch switch and duty-only runs for the control section
 * ----------------------------------------------------------------------------
 vmismatch mm    0     {MC_MM_SWITCH}
 rmismatch mm    0     1meg
+.param duty_only = 0
+vduty     duty  0     {duty_only}
+rduty     duty  0     1meg
 
 .control
 set num_threads=1
@@ -103,11 +106,11 @@ reset
 destroy all
 save clk_b xi xo
 option reltol=1e-4
-let mismatch = @vmismatch[dc]
+let coarse = @vmismatch[dc] + @vduty[dc]
 set step = 50n
 set from = 2m
 set until = 3.2m
-if mismatch gt 0.5
+if coarse gt 0.5
   set step = 100n
   set from = 1.5m
   set until = 2.7m

@@ -54,7 +54,7 @@ runs of ``signoff sim`` named in the row.
        to 15 and prints the pin DC levels and the amplitude each code holds.
        It is a design bench outside CI. At tt the held amplitude rises from
        133 mV at code 2 to 480 mV at code 10, in steps of at most 79 mV.
-       The comparison with the model waits for the model.
+       Section 5 sets the model's held amplitude beside it.
    * - R3
      - The first interval at code 15 ends below the threshold while the
        crystal grows, and stepping up wraps the code to 0. Re-enabling
@@ -64,9 +64,10 @@ runs of ``signoff sim`` named in the row.
      - The search holds code 15 until an interval ends with AMP_OK high,
        ignores AMP_OK for the first interval after DET_EN rises, saturates
        the code, and the detector output is low while unbiased.
-     - The search's own test bench covers the hold and the saturation. The
-       self-checking bench around the model and the Icarus reset test are
-       not built.
+     - The search's own test bench, the self-checking logic bench around
+       an amplitude model (cases slow start, EN toggled while ringing,
+       AMP_OK stuck high and stuck low) and the Icarus reset test
+       (logic_bench and logic_reset).
    * - R4
      - The search decides before the amplitude settles, so descending alone
        ends below the rows at the shorter waits.
@@ -74,8 +75,8 @@ runs of ``signoff sim`` named in the row.
      - Descend while AMP_OK, then climb one step per interval until an
        interval ends with AMP_OK high. Calibrate at the 1 s wait with a
        300 mV threshold.
-     - The search's own test bench covers the climb. The model calibration
-       at every corner is not built.
+     - The logic bench's overshoot case at the 250 ms wait, and the model
+       calibration at every corner (amplitude and rneg_calibrated).
    * - R5
      - The only clock is the crystal, so a code that stops the crystal, or
        flops left arbitrary at power-up, stop the logic for good.
@@ -92,8 +93,8 @@ runs of ``signoff sim`` named in the row.
      - Missing evidence
      - The run prints ``settled_code`` and the time SETTLED rises. Climb
        and hold are shown by the logic bench and the calibration.
-     - run at tt settles at code 2 after 14.7 ms. The logic bench around the
-       model is not built.
+     - run at tt settles at the floor code after 13.7 ms. The logic bench
+       covers climb and hold, and the calibration ends after a climb.
    * - R7
      - Successive clock edges see opposite halves of the ripple, so the
        period moves by four times the edge shift. A squarer built to 16 mV
@@ -131,7 +132,8 @@ runs of ``signoff sim`` named in the row.
        12 % margin over 500 kΩ and code 2 at ff sits at the 150 kΩ edge.
      - Costs margin
      - Unit current of 8.5 nA and a 300 mV threshold.
-     - zin at every corner (587 kΩ at ss). The calibration is not built.
+     - zin at every corner (587 kΩ at ss) and rneg_calibrated at every
+       corner.
    * - R12
      - A MOS feedback resistor with a fixed gate bias conducts mostly at the
        deeper valley, which is XI's, so XI sits about 125 mV above XO at
@@ -151,8 +153,8 @@ runs of ``signoff sim`` named in the row.
        to the floor, or ends after a climb, with SETTLED risen and the code
        still after it.
      - Tests of the run check with a search stuck at 15 and one stuck above
-       the floor. The calibrate command is not built, and its pending item
-       carries the rule that SETTLED rises in both calibrations.
+       the floor. The calibrate command applies the same check to both of
+       its calibrations.
    * - R14
      - Duty and ripple judged at 270 mV miss the lower amplitudes that the
        amplitude row accepts down to 200 mV, where the crossing slope is
@@ -217,17 +219,19 @@ as schematics, unless a row says otherwise.
        value and at 3 sigma, more than the 30 mV margin under which the
        threshold's temperature dependence would be trimmed.
      - ``make amplitude`` at tt, ss and ff on the extracted core, section
-       4. The model calibration at every corner is not built.
+       4, and the model calibration at every corner, section 5.
    * - L4
      - The detector's mean reference followed a 50 mV fall of the XI mean
        with a 63 % time of 1.0 s at ss, as long as the calibration's wait.
      - Biases the calibrated code
-     - The pseudo-resistor MR1 and MR2 went from 1/4 to 4/1. Under a
-       300 mV swing the 63 % time is now 67 ms at tt and 50 ms at ff, but
-       about 1.1 s at ss (0 °C), where its leakage current is lowest. The
-       model must carry the time constant.
-     - Design runs of the mean reference with a swing, outside CI. The
-       model's detector is on the pending list with these figures.
+     - The pseudo-resistor MR1 and MR2 went from 1/4 to 4/1, and the model
+       carries the time constant. Under a 300 mV swing it is 1.27 s at tt,
+       2.36 s at ss and 0.14 s at ff, from the mean's drift over 2.5 ms
+       started 50 mV either side of XI. A 100 ms run at tt confirms it
+       (3.5 mV of a 50 mV offset recovered). The figures of 67 ms at tt and
+       50 ms at ff given here before were wrong.
+     - The calibrate command measures the time constant at each corner and
+       prints it as mean_tau_ms. Section 5 gives its effect.
    * - L5
      - The feedback resistor measured 61 MOhm to 127 MOhm, not the
        schematic comment's 0.3 GOhm, and the transient windows opened
@@ -381,4 +385,4 @@ The held amplitude therefore stays between 281 mV and 396 mV, 81 mV above
 65 mV (code 3 to 4 at ss). The thresholds come from the detector bench with
 XI held at a constant mean, so the lag of the mean reference (L4) and the
 crystal's own settling are not in these figures. The amplitude row itself is
-judged by the model calibration, which is not built.
+judged by the model calibration of section 5.

@@ -14,7 +14,7 @@ POINTS_PER_CYCLE = 50
 SAMPLE_STEP      = 51.3e-6       # s, output step, about 1.68 periods so that phases spread
 AMPLITUDE_WINDOW = 10e-3         # s, window of one amplitude reading
 LONGEST_RUN      = 24.0          # s of crystal time, the search's longest path is 16 s
-TAIL             = 0.5           # s run on after SETTLED
+TAIL             = 0.3           # s run on after SETTLED
 RESET_RELEASE    = 10e-6         # s
 START_AMPLITUDE  = 0.5           # V, near what code 15 holds
 COLUMNS          = ["time", "xi", "xo", "code0", "code1", "code2", "code3", "settled", "det_en", "ok"]
@@ -50,10 +50,11 @@ def calibration_lines(setup, parameters, wait_select, amplitude):
         ".model input_bridge  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
         ".model output_bridge dac_bridge out_low=0 out_high={vdd}",
         f".model search_logic  d_cosim simulation=\"{blocks.ROOT / 'build' / 'verilator' / 'xo_search_cosim.so'}\"",
-        # reltol 5e-3 takes a third off the run against 1e-3, mostly in the
-        # steps after each clock edge, and moved the held amplitude at ss by
-        # 1.5 mV with the same walk of codes
-        ".options method=trap reltol=5e-3 interp",
+        # The steps are held to about 50 per cycle by the step limit and by
+        # the clock edges, so reltol sets little but the Newton iterations.
+        # 1e-2 takes 40 % off the run against 1e-3 and gave the same walk of
+        # codes and a held amplitude 1.5 mV higher at ss.
+        ".options method=trap reltol=1e-2 interp",
     ]
 
 

@@ -48,7 +48,7 @@ CORE_REST  = "extracted core, other blocks schematic"
 SCHEMATIC  = "schematic"
 
 BENCH_SOURCES = {
-    "model":           MODEL,
+    "model":           "model against extracted core",
     "startup":         MODEL,
     "zin":             CORE,
     "power":           CORE_REST,

@@ -51,9 +51,11 @@ def threshold_run(setup, seed=None):
         f"benv  swing  0      v = 0.5 * min(max((time - 2m) / 8m, 0), 1)",
         f"bxi   xi_s   0      v = {XI_DC} + v(swing) * sin(2 * pi * 32768 * time)",
     ]
+    # 2 us steps move the threshold by under 0.02 mV against the detector
+    # bench's 1 us (seeds 1 and 2 at tt) in two thirds of the time
     control = [
         "save amp_b swing vdd",
-        "tran 1u 10.5m 0 1u",
+        "tran 2u 10.5m 0 2u",
         "meas tran supply   find v(vdd) at=2m",
         "let half = supply / 2",
         "meas tran ok_zero  find v(amp_b) at=2m",

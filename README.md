@@ -107,7 +107,7 @@ The three drawn cells are shown below, as `make layout` draws them (`layout/pict
 
 ## 4 Use
 
-The tools on PATH that the project needs are xschem, ngspice with d_cosim, Verilator, Icarus Verilog, Magic, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures) and `signoff`, the project's sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list. The PDK is read from `$PDK_ROOT` (default /opt/pdk).
+The tools on PATH that the project needs are xschem, ngspice with d_cosim, Verilator, Icarus Verilog, Magic, OpenVAF, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures) and `signoff`, the project's sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list. The PDK is read from `$PDK_ROOT` (default /opt/pdk).
 
 Two commands do all the set-up and checking. The first runs the whole circuit with the search at the typical corner, and the second passes the tests.
 
@@ -125,7 +125,12 @@ The user commands are listed in the following table.
 | `make run CORNER=ff` | Whole circuit with the search co-simulated, code sequence, settled code, clock error and `build/make/run/ff/run.png` |
 | `make amplitude CORNER=tt` | Design bench of the core driven at 100 mV to 500 mV for codes 2 to 15, with the pin DC levels and the amplitude each code holds |
 | `make layout` | GDS of the drawn cells under `build/layout/` and their pictures under `doc/` |
-| `make extracted` | Extracted netlists of the drawn cells under `build/extracted/`, which `make zin`, `make run` and `make amplitude` simulate |
+| `make extracted` | Extracted netlists of the drawn cells under `build/extracted/`, which the user commands simulate |
+| `make model CORNER=tt` | Verilog-A model fitted to the core's block simulations, its negative resistance beside the transistors' for codes 4 to 15, and the error |
+| `make startup CORNER=ss` | Model start-up from a 1 mV kick with the search at the 250 ms wait, and its record as `build/make/startup/ss/startup.png` |
+| `make logic` | Self-checking bench of the search around an amplitude model, and the Icarus reset test |
+| `make flow` | Stock OpenROAD flow of the search on sky130hd, with its slack, violations, area and power |
+| `make datasheet RUN=build/signoff/xo LABEL="..."` | Tables and plots of `doc/datasheet.rst` from one sign-off run |
 | `make crossings JOBS=4` | The blocks' shortest benches at the crossings of the ranges, with their table in `build/crossings/` |
 | `make test` | pytest on the measurements and the search logic |
 
