@@ -145,8 +145,11 @@ def code_bits(code_parameter="code"):
             f".param bit3={{floor({c}/8)}}"]
 
 
-def analog_top(code=15):
-    """xo_analog with its supply, its pins driven through 10 kOhm and kit buffers."""
+def analog_top(code=15, logic="vdd"):
+    """xo_analog with its supply, its pins driven through 10 kOhm and kit buffers.
+
+    The buffers on the logic's side take the supply named by logic.
+    """
     return [f".param code={code}"] + code_bits() + [
         "vsup  vdd_s  0      {vdd}",
         "rsup  vdd_s  vdd    2",
@@ -154,15 +157,26 @@ def analog_top(code=15):
         "ren   en_s   en     10k",
         "vdet  det_s  0      0",
         "rdet  det_s  det_a  10k",
-        "xbd   det_a  0 0 vdd vdd det sky130_fd_sc_hd__buf_1",
+        f"xbd   det_a  0 0 {logic} {logic} det sky130_fd_sc_hd__buf_1",
     ] + [line for k in range(4) for line in (
         f"vc{k}   c{k}_s   0      {{vdd*bit{k}}}",
         f"rc{k}   c{k}_s   c{k}_a   10k",
-        f"xb{k}   c{k}_a   0 0 vdd vdd code{k} sky130_fd_sc_hd__buf_1")] + [
+        f"xb{k}   c{k}_a   0 0 {logic} {logic} code{k} sky130_fd_sc_hd__buf_1")] + [
         "xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake reset_n xo_analog",
-        "xclk  clk    0 0 vdd vdd clk_b   sky130_fd_sc_hd__buf_1",
-        "xamp  amp_ok 0 0 vdd vdd amp_b   sky130_fd_sc_hd__buf_1",
-        "xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1",
+        f"xclk  clk    0 0 {logic} {logic} clk_b   sky130_fd_sc_hd__buf_1",
+        f"xamp  amp_ok 0 0 {logic} {logic} amp_b   sky130_fd_sc_hd__buf_1",
+        f"xawk  awake  0 0 {logic} {logic} awake_b sky130_fd_sc_hd__buf_1",
+    ]
+
+
+def model_core(parameters, code=15):
+    """The model with its supply and its code pins held, detector off."""
+    return [f".param code={code}"] + code_bits() + [
+        "vsup  vdd    0      {vdd}",
+        "vden  den    0      0",
+    ] + [f"vc{k}   code{k}  0      {{vdd*bit{k}}}" for k in range(4)] + [
+        "ncore xi xo vdd 0 code0 code1 code2 code3 den ok core",
+        model_card(parameters),
     ]
 
 
@@ -360,13 +374,7 @@ def model_card(parameters, name="core"):
 
 def model_impedance(setup, parameters, codes, name="zin_model"):
     """The model's pin impedance beside the bench strays, for each code."""
-    lines = setup.model_lines() + [".param code=15"] + code_bits() + [
-        "vsup  vdd    0      {vdd}",
-        "vden  den    0      0",
-    ] + [f"vc{k}   code{k}  0      {{vdd*bit{k}}}" for k in range(4)] + [
-        "ncore xi xo vdd 0 code0 code1 code2 code3 den ok core",
-        model_card(parameters),
-    ] + BENCH_STRAYS + ["iac   xo  xi  dc 0 ac 1"]
+    lines = setup.model_lines() + model_core(parameters) + BENCH_STRAYS + ["iac   xo  xi  dc 0 ac 1"]
     control = [f"pre_osdi {OSDI}", "echo \"code re im\" > impedance.data"]
     for code in codes:
         control += [f"alterparam code={code}", "reset", "ac lin 1 32768 32768",
@@ -420,13 +428,7 @@ def transistor_drive(setup):
 
 
 def model_drive(setup, parameters):
-    lines = setup.model_lines() + [f".param code={DRIVE_CODE}"] + code_bits() + [
-        "vsup  vdd    0      {vdd}",
-        "vden  den    0      0",
-    ] + [f"vc{k}   code{k}  0      {{vdd*bit{k}}}" for k in range(4)] + [
-        "ncore xi xo vdd 0 code0 code1 code2 code3 den ok core",
-        model_card(parameters),
-    ] + drive_lines()
+    lines = setup.model_lines() + model_core(parameters, DRIVE_CODE) + drive_lines()
     setup.run("drive_model", "core under the crystal's drive current, model", lines,
               [f"pre_osdi {OSDI}"] + drive_control("drive_model.data"), ["drive_model.data"])
     return read_drive(setup.folder / "drive_model.data")

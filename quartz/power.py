@@ -12,25 +12,10 @@ MEAN_WINDOW = (5e-3, 6e-3)
 
 def power_lines(setup, code):
     """Whole analog circuit and crystal, with the logic's buffers on a supply of their own."""
-    return setup.transistor_lines() + [f".param code={code}"] + blocks.code_bits() + [
-        "vsup  vdd_s  0      {vdd}",
-        "rsup  vdd_s  vdd    2",
+    return setup.transistor_lines() + blocks.analog_top(code, logic="vdd_l") + [
         "vlog  vdd_l  0      {vdd}",
-        "ven   en_s   0      {vdd}",
-        "ren   en_s   en     10k",
-        "vdet  det_s  0      0",
-        "rdet  det_s  det_a  10k",
-        "xbd   det_a  0 0 vdd_l vdd_l det sky130_fd_sc_hd__buf_1",
-    ] + [line for k in range(4) for line in (
-        f"vc{k}   c{k}_s   0      {{vdd*bit{k}}}",
-        f"rc{k}   c{k}_s   c{k}_a   10k",
-        f"xb{k}   c{k}_a   0 0 vdd_l vdd_l code{k} sky130_fd_sc_hd__buf_1")] + [
-        "xdut  vdd 0 en code0 code1 code2 code3 det xi xo amp_ok clk awake reset_n xo_analog",
         f".include {blocks.ROOT / 'benches' / 'crystal.spice'}",
         f"xxtal xi xo 0 crystal ag={AMPLITUDE}",
-        "xclk  clk    0 0 vdd_l vdd_l clk_b   sky130_fd_sc_hd__buf_1",
-        "xamp  amp_ok 0 0 vdd_l vdd_l amp_b   sky130_fd_sc_hd__buf_1",
-        "xawk  awake  0 0 vdd_l vdd_l awake_b sky130_fd_sc_hd__buf_1",
         ".options reltol=1e-4 trtol=1",
     ]
 
