@@ -386,3 +386,127 @@ The held amplitude therefore stays between 281 mV and 396 mV, 81 mV above
 XI held at a constant mean, so the lag of the mean reference (L4) and the
 crystal's own settling are not in these figures. The amplitude row itself is
 judged by the model calibration of section 5.
+
+5 Model, calibration and logic
+==============================
+
+The Verilog-A model of the sustaining amplifier and the detector is fitted at
+each corner to block simulations of the extracted core and the schematic
+detector, and runs the whole amplitude loop with the search co-simulated. The
+table below gives the faults met while it was built, with the fix and the run
+that covers each. Figures come from the ``.ci/run`` named in section 6 unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model whose feedback pair is a linear conductance held 304 mV at
+       code 7 in a tt calibration, where the transistors' drive bench holds
+       390 mV, and calibrated two codes high. The pair's conductance at the
+       crystal frequency saturates within a few tens of millivolts, and it
+       rectifies, which lifts the XI mean above XO's.
+     - Biases the calibrated code and the power
+     - The pair's conductance saturates as a tanh of the pin swing, and a
+       square-law term carries the rectified current. Both are fitted at
+       each corner to one transistor run of the core under the crystal's
+       drive current at code 6 and 300 mV. At ff even a fully saturated
+       pair leaves the model about 5 % short (73 kOhm against 77 kOhm), and the nearest swing is
+       taken.
+     - calibrate at every corner. The held amplitudes of the model and of
+       the transistors' drive bench are compared in the table below.
+   * - M2
+     - The detector's 30 mismatch samples gave one threshold, because
+       ngspice keeps the first of two .param lines of one name and the
+       header's switch was off.
+     - A sigma of zero passes any spread
+     - Each sample's header carries its own switch and seed lines, and the
+       command fails unless the header holds exactly one of each.
+     - detector_threshold_sigma (5.3 mV at tt, 5.0 mV at ss, 5.6 mV at ff).
+   * - M3
+     - From a 1 mV kick the search stayed at code 0 and the crystal
+       decayed. Verilator sees no edge in a reset level held from time zero,
+       so the asynchronous reset never ran.
+     - A start-up record of a dead circuit
+     - The d_cosim library is built with Verilator's initial edges on, as
+       the flops are level-sensitive on silicon, and the model deck pulls
+       reset_n low after 1 us.
+     - startup at ss: the clock runs after 35 ms and SETTLED rises at
+       4.09 s.
+   * - M4
+     - The mean reference's time constant is 1.27 s at tt and 2.36 s at ss
+       (section 3, L4). During the climb the lagging mean overstates the
+       amplitude, so the search can hold a code whose amplitude lies under
+       the threshold. At ss with the offset at +3 sigma the held code 5
+       keeps 288 mV against a threshold of 293 mV.
+     - Costs amplitude margin
+     - None needed. The model carries the time constant, and the held
+       amplitude stays inside 200 mV to 500 mV with 80 mV to spare.
+     - amplitude at every corner with the offset at plus and minus 3 sigma.
+   * - M5
+     - Each clock edge into the co-simulated search is a breakpoint of the
+       analog solver, so the search's clock costs 40 % of a model run, and
+       a first CI with the model took 155 CPU-minutes.
+     - CI time
+     - Model runs use reltol 1e-2 at about 50 points per cycle, which gave
+       the same walk of codes and a held amplitude within 1.5 mV of
+       reltol 1e-3 at ss. Clock runs that judge the duty cycle alone take
+       100 ns steps, and the detector's mismatch set takes 2 us steps.
+     - CI time per bench in the README.
+   * - M6
+     - The start-up settles in 4.09 s at the 250 ms wait, over the stretch
+       limit of 4 s. The descent takes 14 intervals from code 15, and
+       shorter waits hold too low a code.
+     - Stretch row missed
+     - None. The stretch row gates nothing and is printed unmet.
+     - startup_settle.
+   * - M7
+     - Releasing manual with no clock edge after asserting it resumes the
+       search where it stood rather than at code 15.
+     - The search resumes part way
+     - None needed, since a resumed search still descends and climbs to a
+       code that reads good. The logic bench does not cover it.
+     - Not covered.
+
+The model's held amplitude after calibration is set beside the amplitude that
+the same code holds in the transistors' drive bench (section 4) in the
+following table. The model comes within 24 mV of the transistors at every
+held code, lowest at ff, where even a fully saturated feedback pair leaves it
+short (M1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - Model (mV)
+     - Drive bench (mV)
+   * - tt, code 4
+     - 281.7
+     - 277
+   * - tt, code 5
+     - 318.5
+     - 327
+   * - ss, code 5
+     - 288.3
+     - 281
+   * - ff, code 5
+     - 335.9
+     - 358
+   * - ff, code 6
+     - 373.6
+     - 396
+
+6 Runs
+======
+
+The figures of section 5 come from the ``.ci/run`` of commit 31beaca on a
+clean clone, which ended in SIGNOFF PASS for the IP and for each drawn cell.
+The mean reference's time constants and the 100 ms check of L4 come from
+short design runs of the detector at each corner on the same netlists,
+outside CI.

@@ -36,50 +36,63 @@ The cells are listed in the following table.
 | xo_detector | xschem | PMOS source-follower valley detector against the mean of XI, five-transistor comparator |
 | xo_squarer | xschem | Self-biased differential squaring amplifier with PMOS inputs, XI against XO, rail-to-rail CLK |
 | xo_core, xo_analog | SPICE | Core with DAC and load capacitors, and the whole analog top with the reset gate |
-| xo_search | SystemVerilog | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3 |
+| xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3, placed and routed on sky130hd by the stock flow |
+| xo_core_model | Verilog-A | Model of M0 with the DAC current of each code, the feedback pair and the pin capacitances, and of the detector's valley follower, mean reference and comparator, fitted at each corner to block simulations |
+
+The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it (`quartz/model.py`, `calibrate.py`, `power.py`, `startup.py`) first simulate the blocks at their own corner on the sign-off's netlists: the core's pin levels, DAC currents and pin admittances for each code, M0 with its gate and drain tied, the core under the crystal's drive current at code 6, and the detector's valley, mean and threshold. They then run the crystal, the model and the SystemVerilog search through d_cosim and Verilator with trapezoidal integration at about 50 points per cycle.
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit be7c721 on a clean clone, which ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 31beaca on a clean clone, which ended in SIGNOFF PASS for every configuration. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude comes from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Negative resistance at code 15 (extracted core) | at least 500 | 587.14 | kOhm | ss | 587.14 | 739.63 | met | extracted core |
-| Negative resistance at the calibrated code (extracted core) | at least 150 |  | kOhm |  |  |  | not measured |  |
+| Negative resistance at the calibrated code (extracted core) | at least 150 | 204.01 | kOhm | tt | 204.01 | 302.92 | met | extracted core |
 | Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.42404 | ppm | tt | -0.42404 | -0.40804 | met | extracted core |
-| Gate-node amplitude after calibration (model) | at least 200, at most 500 |  | mV |  |  |  | not measured |  |
-| Model against transistors, negative resistance, codes 4 to 15 | at most 10 |  | % |  |  |  | not measured |  |
-| Supply power, steady state at the calibrated code | at most 1.2 |  | uW |  |  |  | not measured |  |
-| Output duty cycle | at least 40, at most 60 | 53.668 | % | ff | 52.943 | 53.668 | met | extracted core, other blocks schematic |
-| Output duty cycle under mismatch | at least 40, at most 60 | 55.989 | % | tt sample 17 | 51.372 | 55.989 | met | extracted core, other blocks schematic |
-| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.463 | ns | ff | 5.6135 | 17.463 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -21.232 | ppm | tt | -21.232 | -21.232 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -47.931 | ppm | ss | -47.931 | -23.034 | met | extracted core, other blocks schematic |
+| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 281.69 | mV | tt | 281.69 | 373.55 | met | model |
+| Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.0123 | % | tt | 2.0123 | 2.0123 | met | model against extracted core |
+| Supply power, steady state at the calibrated code | at most 1.2 | 0.25306 | uW | tt | 0.25306 | 0.25306 | met | extracted core, other blocks schematic |
+| Output duty cycle | at least 40, at most 60 | 53.668 | % | ff | 52.945 | 53.668 | met | extracted core, other blocks schematic |
+| Output duty cycle under mismatch | at least 40, at most 60 | 56.03 | % | tt sample 17 | 51.412 | 56.03 | met | extracted core, other blocks schematic |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.843 | ns | ff | 5.7014 | 17.843 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -22.92 | ppm | tt | -22.92 | -22.92 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -49.599 | ppm | ss | -49.599 | -23.247 | met | extracted core, other blocks schematic |
 | Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met | schematic |
 | Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met | schematic |
 | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met | schematic |
 | Squaring amplifier toggling after supply ramp | at most 1000 | 23.218 | us | ss | 22.651 | 23.218 | met | schematic |
-| Self-checking bench of the search around the model, failures | at most 0 |  |  |  |  |  | not measured |  |
-| Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |  |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Routing and design-rule violations after the flow | at most 0 |  |  |  |  |  | not measured |  |
-| Valid clock after a 1 mV kick (model) | at most 400 |  | ms |  |  |  | not measured (stretch) |  |
-| Settled code after a 1 mV kick (model) | at most 4 |  | s |  |  |  | not measured (stretch) |  |
-| Supply power, steady state at the calibrated code | at most 0.6 |  | uW |  |  |  | not measured (stretch) |  |
-| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.735 | % | ff amplitude=0.2 | 53.072 | 53.735 | met | extracted core, other blocks schematic |
-| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.437 | ns | ff amplitude=0.2 | 4.834 | 12.437 | met | extracted core, other blocks schematic |
-| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 30.155 | mV | ff | 21.55 | 30.155 | met | extracted core, other blocks schematic |
-| AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met | schematic |
-| AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | schematic |
+| Self-checking bench of the search around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL around the model |
+| Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.4336 | ns | tt | 5.4336 | 5.4336 | met | routed search |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.092971 | ns | tt | 0.092971 | 0.092971 | met | routed search |
+| Routing and design-rule violations after the flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed search |
+| Valid clock after a 1 mV kick (model) | at most 400 | 34.987 | ms | ss | 34.987 | 34.987 | met (stretch) | model |
+| Settled code after a 1 mV kick (model) | at most 4 | 4.0869 | s | ss | 4.0869 | 4.0869 | missed (stretch) | model |
+| Supply power, steady state at the calibrated code | at most 0.6 | 0.25306 | uW | tt | 0.25306 | 0.25306 | met (stretch) | extracted core, other blocks schematic |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.763 | % | ff amplitude=0.2 duty_only=1 | 53.087 | 53.763 | met | extracted core, other blocks schematic |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.575 | ns | ff amplitude=0.2 | 4.6386 | 12.575 | met | extracted core, other blocks schematic |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 26.512 | mV | ff | 18.454 | 26.512 | met | extracted core, other blocks schematic |
+| AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
+| AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
+| Mismatch samples, of 30, with AMP_OK high at zero XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
+| Mismatch samples, of 30, with AMP_OK low at 500 mV XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
 | Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 354.28 | mV | ff | 278.13 | 354.28 | met | schematic |
-| Detector threshold, sigma over mismatch | at most 10 | 5.6147 | mV | ff, sigma of 30 samples | 5.0951 | 5.6147 | met | schematic |
+| Detector threshold, sigma over 30 mismatch samples | at most 10 | 5.5753 | mV | ff | 5.033 | 5.5753 | met | schematic |
 | Negative resistance at the floor code 3 | at least 75 | 129.08 | kOhm | ss | 129.08 | 180.27 | met | extracted core |
 | Negative resistance at the floor code 3 under mismatch | at least 75 | 127.65 | kOhm | tt full_sweep=0 sample 14 | 127.65 | 170.91 | met | extracted core |
 | Negative resistance at code 15 under mismatch | at least 500 | 618.04 | kOhm | tt full_sweep=0 sample 14 | 618.04 | 697.15 | met | extracted core |
 | Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.26711 |  | tt sample 4 | 0.26711 | 0.9752 | met | extracted DAC, schematic reference |
 
-The rows of the calibrated code, the model, the logic bench and the digital flow have no bench yet, and stand with their reasons in `signoff/pending`, which CI prints. Power is measured at code 3 given as a parameter, 0.216 µW at tt with the extracted core, and stays on that list until the model calibration gives the calibrated code.
+The stretch row of the settled code misses by 87 ms. The start-up uses the 250 ms wait, and the search needs 14 intervals from code 15, so it settles at 4.09 s at ss. Stretch rows gate nothing. The calibration at each corner gives the codes in the following table, from the same run.
+
+| Corner | Threshold | Sigma | Held code and amplitude, -3 sigma | Held code and amplitude, +3 sigma | Rneg at the lower code |
+|---|---|---|---|---|---|
+| tt | 307.3 mV | 5.25 mV | 4, 281.7 mV | 5, 318.5 mV | 204.0 kOhm |
+| ss | 278.1 mV | 5.03 mV | 5, 288.3 mV | 5, 287.8 mV | 216.4 kOhm |
+| ff | 354.3 mV | 5.58 mV | 5, 335.9 mV | 6, 373.6 mV | 302.9 kOhm |
+
+The power row is measured at code 5, which the model calibration at tt gives with the detector offset at zero. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
 
 Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayout and Magic, LVS in Magic and netgen, and one row on the cell alone. The same CI run gave the figures below, all on the extracted layout.
 
@@ -89,7 +102,7 @@ Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayou
 | xo_dac | 99.3 µm × 17.7 µm | DAC current change at code 15 from 1.62 V to 1.98 V | -2 % to 2 % | 0.164 % | ss |
 | xo_loadcap | 169.9 µm × 127.8 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 1.967 | ff |
 
-Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI (`make crossings`). The record is in `doc/crossings.rst`. One row is missed there: code 15 reads 497.7 kOhm at ff devices with high resistors and capacitors at 1.98 V and 70 °C, and that case stands on the pending list.
+Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI (`make crossings`). The record is in `doc/crossings.rst`. One row is missed there: code 15 reads 497.7 kOhm at ff devices with high resistors and capacitors at 1.98 V and 70 °C, and 453.2 kOhm in the worst of 30 mismatch samples there. A reference resistor 11.6 % shorter holds that case (`doc/attempts/`), but it moves every bias current of the IP by 13 %, so it is not part of this revision and the case stands on the pending list.
 
 The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there.
 
@@ -134,29 +147,30 @@ The user commands are listed in the following table.
 | `make crossings JOBS=4` | The blocks' shortest benches at the crossings of the ranges, with their table in `build/crossings/` |
 | `make test` | pytest on the measurements and the search logic |
 
-A bad value stops a command with a one-line message and writes no file. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
+A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands run ngspice with its own defaults, while signoff runs it with an init of its own (HSPICE-compatible parameters among them), so a figure can differ slightly between the two. One detector mismatch sample at tt read its threshold 2.4 mV apart. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
 
 ## 5 Continuous integration
 
-`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac and xo_loadcap). It passes with an empty HOME.
+`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac and xo_loadcap). It passes with an empty HOME.
 
-The `.ci/run` of commit be7c721 on a clean clone took 24.1 minutes of wall time and 134.3 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. The following table gives each bench's share of that run. A run's time is the time from its deck to its last output, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
+The `.ci/run` of commit 31beaca on a clean clone took 22.2 minutes of wall time and 146.0 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. The following table gives each bench's share of that run. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
 
 | Bench | Runs | Longest run (min) | Sum of run times (min) |
 |---|---|---|---|
-| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 3.2 | 78.0 |
-| run | 3 | 14.1 | 41.5 |
-| ripple | 6 (3 corners, 3 at 200 mV) | 4.6 | 25.4 |
-| detector | 93 (3 corners, 30 mismatch samples at each) | 0.3 | 11.8 |
-| power | 1 | 3.8 | 3.8 |
-| zin | 33 (3 corners, 30 short mismatch samples) | 0.9 | 3.7 |
-| dac | 30 mismatch samples | 0.1 | 1.2 |
-| squarer_start, reference_start, reference_loop | 9 | 0.1 | 0.7 |
-| planted detector fault | 3 | 0.1 | 0.3 |
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 2.2 | 57.1 |
+| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 9.2 | 27.5 |
+| run | 3 | 9.2 | 27.1 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 2.8 | 15.9 |
+| power | 1 (model calibration, then the transistors) | 10.3 | 10.3 |
+| startup | 1 | 2.9 | 2.9 |
+| zin | 33 (3 corners, 30 short mismatch samples) | 0.5 | 2.1 |
+| flow | 1 | 1.8 | 1.8 |
+| dac, model, detector, logic, squarer_start, reference_start, reference_loop | 44 | 0.6 | 2.1 |
+| planted faults | 3 | | 0.4 |
 | xo_pierce, xo_dac, xo_loadcap with DRC, LVS and extraction | 9 | under 0.1 | under 1 |
 
-The clock and ripple benches run twice within one deck. A first run of 2.5 ms with 400 ns steps, started near the final pin means, finds the large-signal means within 1 mV, and the second starts there and measures from 2 ms. That takes a run from 126,000 steps of 50 ns to 6,250 steps of 400 ns and 64,000 of 50 ns.
+Three measures keep the run within 150 CPU-minutes. Each clock edge into the co-simulated search is a breakpoint of the analog solver and costs about 40 % of a model run, so model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3. Clock runs that judge the duty cycle alone (mismatch samples, and the 200 mV runs) take 100 ns steps with a window from 1.5 ms, within 0.08 points of the 50 ns figure. The detector's mismatch set in the calibration takes 2 us steps, within 0.02 mV of the threshold at 1 us. An earlier run of commit f053ecf without the last two took 155.2 CPU-minutes.
 
 ## 6 Documents
 
-The design review with each finding, its fix and the run that covers it is in `doc/design_review.rst`, together with the amplitude each code holds at the three corners beside the detector threshold. The record of the crossings of the ranges is in `doc/crossings.rst`. Each design failure met on the way has a short note with its cause and fix under `doc/failures/`.
+The datasheet is `doc/datasheet.rst`, with its tables and plots under `doc/datasheet/` made by `make datasheet` from the CI run above. The design review with each finding, its fix and the run that covers it is in `doc/design_review.rst`, together with the amplitude each code holds at the three corners beside the detector threshold and the findings of the model and calibration. The record of the crossings of the ranges is in `doc/crossings.rst`, and the attempts at its one missed case are in `doc/attempts/`. Each design failure met on the way has a short note with its cause and fix under `doc/failures/`.
