@@ -186,16 +186,21 @@ BENCH_STRAYS = ["c0    xi  xo  1p", "cpins xi  xo  0.2p", "cpadi xi  0   1p", "c
 # ----------------------------------------------------------------------------
 # Pin impedance on transistors
 # ----------------------------------------------------------------------------
-def transistor_impedance(setup, codes, name="zin_transistors"):
+def impedance_sweep(setup, name, title, lines, codes, control=()):
     """Z = V(XI) - V(XO) per ampere between the pins at 32.768 kHz, for each code."""
-    lines = setup.transistor_lines() + analog_top() + BENCH_STRAYS + ["iac   xo  xi  dc 0 ac 1"]
-    control = ["echo \"code re im\" > impedance.data"]
+    control = list(control) + ["echo \"code re im\" > impedance.data"]
     for code in codes:
         control += [f"alterparam code={code}", "reset", "ac lin 1 32768 32768",
                     "let zr = real(v(xi) - v(xo))", "let zi = imag(v(xi) - v(xo))",
                     f"echo \"{code} $&zr $&zi\" >> impedance.data"]
-    setup.run(name, "pin impedance on transistors", lines, control, ["impedance.data"])
+    setup.run(name, title, lines + BENCH_STRAYS + ["iac   xo  xi  dc 0 ac 1"], control,
+              ["impedance.data"])
     return read_impedance(setup.folder / "impedance.data", codes)
+
+
+def transistor_impedance(setup, codes, name="zin_transistors"):
+    return impedance_sweep(setup, name, "pin impedance on transistors",
+                           setup.transistor_lines() + analog_top(), codes)
 
 
 def read_impedance(path, codes):
@@ -298,7 +303,7 @@ def thermal_voltage(temp_c):
 
 
 def fit_core(blocks, temp_c):
-    """Model parameters of the sustaining amplifier from its block simulations."""
+    """Model parameters of the sustaining amplifier, and the worst error of M0's fit in percent."""
     ut = thermal_voltage(temp_c)
 
     # M0 with gate and drain tied, in log current. The feedback pair's current
@@ -359,9 +364,7 @@ def fit_core(blocks, temp_c):
         "gout_bias": gout_bias,
         "cout": average["cout"],
     }
-    return parameters, {"sweep_error_pct": 100 * fit_error,
-                        "pin_dc_v": {int(row[0]): row[1] for row in codes},
-                        "idac_a": idac}
+    return parameters, 100 * fit_error
 
 
 # ----------------------------------------------------------------------------
@@ -373,15 +376,8 @@ def model_card(parameters, name="core"):
 
 
 def model_impedance(setup, parameters, codes, name="zin_model"):
-    """The model's pin impedance beside the bench strays, for each code."""
-    lines = setup.model_lines() + model_core(parameters) + BENCH_STRAYS + ["iac   xo  xi  dc 0 ac 1"]
-    control = [f"pre_osdi {OSDI}", "echo \"code re im\" > impedance.data"]
-    for code in codes:
-        control += [f"alterparam code={code}", "reset", "ac lin 1 32768 32768",
-                    "let zr = real(v(xi) - v(xo))", "let zi = imag(v(xi) - v(xo))",
-                    f"echo \"{code} $&zr $&zi\" >> impedance.data"]
-    setup.run(name, "pin impedance of the model", lines, control, ["impedance.data"])
-    return read_impedance(setup.folder / "impedance.data", codes)
+    return impedance_sweep(setup, name, "pin impedance of the model",
+                           setup.model_lines() + model_core(parameters), codes, [f"pre_osdi {OSDI}"])
 
 
 def agreement(model, transistors):

@@ -16,13 +16,13 @@ SIGMAS = 3
 def fitted_model(setup):
     """Core and detector parameters from this corner's block simulations."""
     core = blocks.core_blocks(setup)
-    parameters, core_info = blocks.fit_core(core, setup.corner["temp"])
+    parameters, _ = blocks.fit_core(core, setup.corner["temp"])
     parameters.update(blocks.fit_large_signal(setup, parameters, blocks.transistor_drive(setup)))
     dynamics = detector_fit.dynamics_run(setup)
     nominal = detector_fit.threshold_run(setup)
     parameters.update({"threshold": nominal["threshold"], "np": dynamics["np"],
                        "droop": dynamics["droop"], "tau": dynamics["tau"]})
-    return parameters, {"core": core_info, "nominal": nominal, "dynamics": dynamics}
+    return parameters, {"nominal": nominal, "dynamics": dynamics}
 
 
 def print_figures(figures):

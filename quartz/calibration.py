@@ -2,8 +2,6 @@
 # calibration.py           model runs of the search from code 15
 # ============================================================================
 
-import math
-
 import numpy as np
 from scipy import optimize
 
@@ -58,24 +56,22 @@ def calibration_lines(setup, parameters, wait_select, amplitude):
     ]
 
 
-def calibration_control(stop_after_settled=True):
+def calibration_control():
     step = 1 / (F_NOMINAL * POINTS_PER_CYCLE)
-    control = [f"pre_osdi {blocks.OSDI}", "save " + " ".join(COLUMNS[1:])]
-    if stop_after_settled:
-        control += ["stop when v(settled) > 0.9"]
-    control += [f"tran {SAMPLE_STEP} {LONGEST_RUN} 0 {step:.6g}"]
-    if stop_after_settled:
-        # run on for the tail once SETTLED has risen, unless the run has ended
-        control += ["let last = time[length(time) - 1]",
-                    f"if last lt {LONGEST_RUN - TAIL}",
-                    f"  let until = last + {TAIL}",
-                    "  set until = $&until",
-                    "  delete all",
-                    "  stop when time > $until",
-                    "  resume",
-                    "end"]
-    control += ["set wr_singlescale", "wrdata record.data " + " ".join(COLUMNS[1:])]
-    return control
+    return [f"pre_osdi {blocks.OSDI}", "save " + " ".join(COLUMNS[1:]),
+            "stop when v(settled) > 0.9",
+            f"tran {SAMPLE_STEP} {LONGEST_RUN} 0 {step:.6g}",
+
+            # run on for the tail once SETTLED has risen, unless the run has ended
+            "let last = time[length(time) - 1]",
+            f"if last lt {LONGEST_RUN - TAIL}",
+            f"  let until = last + {TAIL}",
+            "  set until = $&until",
+            "  delete all",
+            "  stop when time > $until",
+            "  resume",
+            "end",
+            "set wr_singlescale", "wrdata record.data " + " ".join(COLUMNS[1:])]
 
 
 def run_calibration(setup, parameters, name, wait_select=3, amplitude=START_AMPLITUDE):

@@ -20,7 +20,7 @@ def main(arguments):
     corner = values["CORNER"]["name"]
     try:
         setup = blocks.Setup.from_environment(corner, blocks.ROOT / "build" / "make" / "model" / corner)
-        parameters, _ = blocks.fit_core(blocks.core_blocks(setup), setup.corner["temp"])
+        parameters, sweep_error = blocks.fit_core(blocks.core_blocks(setup), setup.corner["temp"])
         transistors = blocks.transistor_impedance(setup, CODES)
         model = blocks.model_impedance(setup, parameters, CODES)
         worst, errors = blocks.agreement(model, transistors)
@@ -28,8 +28,7 @@ def main(arguments):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    source = "extracted core"
-    print(f"corner {setup.corner['name']}, {setup.vdd} V, {setup.corner['temp']} C, {source}")
+    print(f"corner {setup.corner['name']}, {setup.vdd} V, {setup.corner['temp']} C, extracted core")
     print(f"{'code':>4} {'transistors':>12} {'model':>9} {'error':>7}")
     print(f"{'':>4} {'kOhm':>12} {'kOhm':>9} {'%':>7}")
     for code in CODES:
@@ -38,6 +37,7 @@ def main(arguments):
     print()
     for name, value in parameters.items():
         print(f"fit_{name} = {value:.6g}")
+    print(f"fit_sweep_error_pct = {sweep_error:.6g}")
     print(f"error_pct = {worst:.6g}")
     return 0
 

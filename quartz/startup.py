@@ -2,6 +2,7 @@
 # startup.py               start-up record from a 1 mV kick
 # ============================================================================
 
+import os
 import sys
 
 import numpy as np
@@ -77,7 +78,7 @@ def main(arguments):
     print(f"settled_code = {figures['code']}")
     print(f"clock_ms = {figures['clock_ms']:.6g}")
     print(f"settle_s = {figures['settle_s']:.6g}")
-    if "SIGNOFF_DIR" not in blocks.os.environ:
+    if "SIGNOFF_DIR" not in os.environ:
         picture = setup.folder / "startup.png"
         plot_startup(picture, record, figures, corner)
         print(f"wrote {picture}")
