@@ -153,7 +153,7 @@ A bad value stops a command with a one-line message and writes no file. Long com
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac and xo_loadcap). It passes with an empty HOME.
 
-The `.ci/run` of commit 31beaca on a clean clone took 22.2 minutes of wall time and 146.0 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. A second clean-clone run, of commit e0aaa5a, which changes only two deck builders (to the same netlists) and documents, also ended in SIGNOFF PASS everywhere and took 23.3 minutes and 149.8 CPU-minutes, so the margin to 150 CPU-minutes is small. The following table gives each bench's share of that run. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
+The `.ci/run` of commit 31beaca on a clean clone took 22.2 minutes of wall time and 146.0 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. A second clean-clone run, of commit e0aaa5a, which changes only two deck builders (to the same netlists) and documents, also ended in SIGNOFF PASS everywhere and took 23.3 minutes and 149.8 CPU-minutes, and a third, of commit 6403630 (one impedance sweep for the transistors and the model, the same decks), took 22.0 minutes and 145.3 CPU-minutes. The margin to 150 CPU-minutes is small. The following table gives each bench's share of that run. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
 
 | Bench | Runs | Longest run (min) | Sum of run times (min) |
 |---|---|---|---|
