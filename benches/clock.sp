@@ -11,11 +11,13 @@
 * opens at 2 ms, when the residual pin transient has settled, and holds 40
 * periods, which the second run writes alone. Mismatch samples, and runs
 * with duty_only set, judge the duty cycle alone, so their second run takes
-* 100 ns steps, the longest the transistor benches use, and its window of 40
-* periods opens at 1.5 ms. Their frequency figure carries the integrator's pull of about -25 ppm and the
-* residual pin transient. Their duty cycle reads within 0.08 points of the
-* 50 ns figure (samples 1 and 2 at tt), and a window from 1.5 ms reads within
-* 0.03 points of one from 2 ms.
+* 100 ns steps, the longest the transistor benches use, and its window of 16
+* periods opens at 1.2 ms. Their frequency figure carries the integrator's
+* pull of about -25 ppm and the residual pin transient. Their duty cycle
+* reads within 0.08 points of the 50 ns figure (samples 1 and 2 at tt). The
+* 16-period window from 1.2 ms reads within 0.09 points of a 40-period one
+* from 1.5 ms (samples 1 and 3 at tt), which in turn reads within 0.03 points
+* of one from 2 ms, and it takes 30 % off each sample's run.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -112,8 +114,8 @@ set from = 2m
 set until = 3.2m
 if coarse gt 0.5
   set step = 100n
-  set from = 1.5m
-  set until = 2.7m
+  set from = 1.2m
+  set until = 1.72m
 end
 tran $step $until $from $step
 set wr_singlescale

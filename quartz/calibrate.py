@@ -57,9 +57,10 @@ def main(arguments):
 
     for side, result in results.items():
         print(f"code_sequence_{side}: " + " ".join(str(c) for c in result["walk"]))
-    # both amplitudes print under one name, so the row judges each
-    for result in results.values():
-        print_figures({"amplitude_mv": result["amplitude_mv"]})
+    # both amplitudes and margins print under one name, so the rows judge each
+    for side, result in results.items():
+        margin = result["amplitude_mv"] - 1e3 * (parameters["threshold"] + offsets[side])
+        print_figures({"amplitude_mv": result["amplitude_mv"], "held_margin_mv": margin})
     print_figures({
         "calibrated_code":       lower,
         "calibrated_code_high":  results["high"]["code"],

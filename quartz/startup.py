@@ -8,10 +8,12 @@ import sys
 import numpy as np
 
 from quartz import blocks, calibrate, calibration, deck
+from quartz.crystal import F_NOMINAL
 from quartz.units import InputError
 
 KICK         = 1e-3       # V, gate amplitude of the start
 WAIT_SELECT  = 2          # 8192 cycles, 250 ms
+INTERVAL     = 8192 / F_NOMINAL
 CLOCK_SWING  = 5e-3       # V, the model squarer's hysteresis on XI - XO
 
 
@@ -25,14 +27,29 @@ def clock_start(centres, swing, hysteresis=CLOCK_SWING):
     return float(centres[first])
 
 
+def interval_count(time, detector_enable, settled, supply, interval):
+    """Whole intervals from the detector's first enable to SETTLED."""
+    crossings = calibration.search_run.crossings
+    enables = crossings(time, detector_enable, supply / 2, rising=True)
+    rises = crossings(time, settled, supply / 2, rising=True)
+    if not len(enables) or not len(rises) or rises[0] <= enables[0]:
+        raise blocks.SimulationError("no detector enable before SETTLED in the record")
+    count = (rises[0] - enables[0]) / interval
+    if abs(count - round(count)) > 0.05:
+        raise blocks.SimulationError(f"SETTLED rose {count:.3f} intervals after the enable, not at an interval end")
+    return int(round(count))
+
+
 def startup_figures(record, supply):
     time = record["time"]
     centres, amplitude = calibration.envelope(time, record["xi"])
     _, difference = calibration.envelope(time, record["xi"] - record["xo"])
     rises = calibration.search_run.crossings(time, record["settled"], supply / 2, rising=True)
     walk = calibration.search_run.check_walk(time, record["code"], rises)
+    intervals = interval_count(time, record["det_en"], record["settled"], supply, INTERVAL)
     return {"clock_ms": 1e3 * clock_start(centres, difference), "settle_s": float(rises[0]),
-            "code": walk[-1], "walk": walk, "centres": centres, "amplitude": amplitude}
+            "intervals": intervals, "code": walk[-1], "walk": walk, "centres": centres,
+            "amplitude": amplitude}
 
 
 def plot_startup(path, record, figures, corner):
@@ -76,6 +93,7 @@ def main(arguments):
 
     print("code_sequence: " + " ".join(str(c) for c in figures["walk"]))
     print(f"settled_code = {figures['code']}")
+    print(f"intervals = {figures['intervals']}")
     print(f"clock_ms = {figures['clock_ms']:.6g}")
     print(f"settle_s = {figures['settle_s']:.6g}")
     if "SIGNOFF_DIR" not in os.environ:

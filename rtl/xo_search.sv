@@ -19,6 +19,10 @@ module xo_search (
     localparam logic [3:0] CODE_MAX   = 4'd15;
     localparam logic [3:0] CODE_FLOOR = 4'd3;
 
+    // High readings at the floor before it is held, about 3 s at each wait
+    localparam logic [3:0] FLOOR_READS      = 4'd3;
+    localparam logic [3:0] FLOOR_READS_SLOW = 4'd12;
+
     typedef enum logic [2:0] {
         BLANK   = 3'd0,
         START   = 3'd1,
@@ -96,17 +100,28 @@ module xo_search (
     logic [3:0] search_code;
     logic [3:0] code_up;
     logic [3:0] code_down;
+    logic [3:0] floor_reads;
+    logic [3:0] floor_reads_needed;
+    logic       floor_held;
 
     assign code_up   = search_code == CODE_MAX   ? CODE_MAX   : search_code + 4'd1;
     assign code_down = search_code <= CODE_FLOOR ? CODE_FLOOR : search_code - 4'd1;
+
+    // A descent reaches the floor while the amplitude is still falling, so
+    // the floor is held only once its high readings span about 3 s. The 250 ms
+    // wait needs 12 of them, the others 3.
+    assign floor_reads_needed = wait_select == 2'd2 ? FLOOR_READS_SLOW : FLOOR_READS;
+    assign floor_held         = floor_reads + 4'd1 >= floor_reads_needed;
 
     always_ff @(posedge clock or negedge reset_n_synced)
         if (!reset_n_synced) begin
             state       <= BLANK;
             search_code <= CODE_MAX;
+            floor_reads <= '0;
         end else if (manual) begin
             state       <= BLANK;
             search_code <= CODE_MAX;
+            floor_reads <= '0;
         end else if (interval_end)
             case (state)
                 BLANK:
@@ -122,10 +137,12 @@ module xo_search (
                     if (!ok) begin
                         state       <= CLIMB;
                         search_code <= code_up;
-                    end else if (search_code == CODE_FLOOR)
+                    end else if (search_code != CODE_FLOOR)
+                        search_code <= code_down;
+                    else if (floor_held)
                         state <= HOLD;
                     else
-                        search_code <= code_down;
+                        floor_reads <= floor_reads + 4'd1;
 
                 CLIMB:
                     if (ok)
@@ -138,6 +155,7 @@ module xo_search (
                 default: begin
                     state       <= BLANK;
                     search_code <= CODE_MAX;
+                    floor_reads <= '0;
                 end
             endcase
 

@@ -18,6 +18,7 @@ module crystal_envelope (
     localparam real     THRESHOLD_MV  = 308.0;
     localparam real     STOP_MV       = 3.0;
 
+    real    threshold    = THRESHOLD_MV;
     real    amplitude_mv = 0.0;
     real    step;
     logic   running      = 1'b0;
@@ -52,7 +53,7 @@ module crystal_envelope (
     endfunction
 
     function automatic real threshold_mv();
-        return THRESHOLD_MV;
+        return threshold;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -62,7 +63,13 @@ module crystal_envelope (
     task automatic kick(input real start_mv);
         amplitude_mv = start_mv;
         running      = start_mv >= STOP_MV;
-        above        = amplitude_mv > THRESHOLD_MV;
+        above        = amplitude_mv > threshold;
+    endtask
+
+    // Moves the detector's threshold, as its offset does
+    task automatic set_threshold(input real value_mv);
+        threshold = value_mv;
+        above     = amplitude_mv > threshold;
     endtask
 
     task automatic stop();
@@ -102,7 +109,7 @@ module crystal_envelope (
                                ((core_enable ? held_mv(code) : 0.0) - amplitude_mv) * step;
                 if (amplitude_mv < STOP_MV)
                     stop();
-                above = amplitude_mv > THRESHOLD_MV;
+                above = amplitude_mv > threshold;
             end
             periods++;
             -> period_end;

@@ -75,6 +75,8 @@ module search_bench;
     longint edges       = 0;
     longint code_edge   = 0;
     longint enable_edge = 0;
+    longint settle_edge = 0;
+    logic   floor_held  = 1'b0;
 
     task automatic fail(input string reason);
         if (!case_failed)
@@ -138,6 +140,11 @@ module search_bench;
 
     always @(posedge detector_enable)
         enable_edge = edges;
+
+    always @(posedge settled) begin
+        settle_edge = edges;
+        floor_held  = code == 4'(FLOOR_CODE);
+    end
 
     always @(crystal.period_end)
         if (crystal.periods > PERIOD_LIMIT) begin
@@ -363,6 +370,41 @@ module search_bench;
         expect_codes("15 14 13 12 11 10 9 8 7 6 5 4 3 4");
         expect_outputs(4'd4, 1'b0, 1'b1, "settled");
         end_case($sformatf("codes %s, held at %0d", codes_seen, code));
+
+        // Floor reached on a falling amplitude. With the threshold at 240 mV
+        // code 3 holds 213 mV and code 4 holds 277 mV, and the descent reaches
+        // the floor with the amplitude still above the threshold.
+        start_case("floor reached on a falling amplitude", 2'd2, 490.0);
+        crystal.set_threshold(240.0);
+        start_recording();
+        release_reset();
+        wait_code(4'd3, 20 * 8192);
+        first_step = code_edge;
+        wait_settled(20 * 8192);
+        if (floor_held)
+            fail("held the floor, whose amplitude lies under the threshold");
+        expect_codes("15 14 13 12 11 10 9 8 7 6 5 4 3 4");
+        expect_outputs(4'(lowest_good_code()), 1'b0, 1'b1, "settled");
+        end_case($sformatf("left the floor after %0d intervals, codes %s, held at %0d",
+                           (code_edge - first_step) / 8192, codes_seen, code));
+        crystal.set_threshold(crystal.THRESHOLD_MV);
+
+        // Floor held once its high readings span 3 s
+        start_case("floor held after 3 s of high readings", 2'd2, 490.0);
+        crystal.set_threshold(200.0);
+        start_recording();
+        release_reset();
+        wait_code(4'd3, 20 * 8192);
+        first_step = code_edge;
+        wait_settled(20 * 8192);
+        if (!case_failed && settle_edge - first_step != 12 * 8192)
+            fail($sformatf("held %0d edges after reaching the floor, expected %0d",
+                           settle_edge - first_step, 12 * 8192));
+        expect_codes("15 14 13 12 11 10 9 8 7 6 5 4 3");
+        expect_outputs(4'd3, 1'b0, 1'b1, "settled");
+        end_case($sformatf("held the floor %0d intervals after reaching it",
+                           (settle_edge - first_step) / 8192));
+        crystal.set_threshold(crystal.THRESHOLD_MV);
 
         // EN toggled while the crystal rings
         start_case("EN toggled while ringing", 2'd2, 490.0);

@@ -26,6 +26,7 @@ module search_reference (
     int     level        = TOP_CODE;
     int     arming       = 0;
     int     elapsed      = 0;
+    int     floor_reads  = 0;
     logic   reading_new  = 1'b0;
     logic   reading_old  = 1'b0;
     logic   armed;
@@ -38,6 +39,11 @@ module search_reference (
             2'd2:    return 8192;
             default: return 32768;
         endcase
+    endfunction
+
+    // High readings at the floor that hold it, about 3 s at each wait
+    function automatic int floor_reads_needed(input logic [1:0] select);
+        return select == 2'd2 ? 12 : 3;
     endfunction
 
     function automatic int clamped(input logic [3:0] value);
@@ -66,10 +72,13 @@ module search_reference (
                 if (!good) begin
                     phase = RAISE;
                     level = level + 1 > TOP_CODE ? TOP_CODE : level + 1;
-                end else if (level == FLOOR_CODE)
-                    phase = DONE;
-                else
+                end else if (level != FLOOR_CODE)
                     level = level - 1;
+                else begin
+                    floor_reads = floor_reads + 1;
+                    if (floor_reads == floor_reads_needed(wait_select))
+                        phase = DONE;
+                end
 
             RAISE:
                 if (good)
@@ -96,6 +105,7 @@ module search_reference (
             level       = TOP_CODE;
             arming      = 0;
             elapsed     = 0;
+            floor_reads = 0;
             reading_new = 1'b0;
             reading_old = 1'b0;
         end else begin
@@ -114,9 +124,10 @@ module search_reference (
                 arming = arming + 1;
 
             if (manual) begin
-                phase   = IGNORE;
-                level   = TOP_CODE;
-                elapsed = 0;
+                phase       = IGNORE;
+                level       = TOP_CODE;
+                elapsed     = 0;
+                floor_reads = 0;
             end else if (was_running) begin
                 elapsed = elapsed + 1;
                 if (elapsed == interval_edges(wait_select)) begin

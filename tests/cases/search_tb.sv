@@ -180,9 +180,21 @@ module search_tb;
         start_search(label);
         interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
         descend(4'd15, 4'd3, label);
-        interval(1'b1, 4'd3, 1'b1, {label, ", settles at the floor"});
+        for (int n = 1; n < 3; n++)
+            interval(1'b1, 4'd3, 1'b0, $sformatf("%s, floor reading %0d", label, n));
+        interval(1'b1, 4'd3, 1'b1, {label, ", settles at the floor after three readings"});
         for (int n = 0; n < 3; n++)
             interval(1'b1, 4'd3, 1'b1, $sformatf("%s, held %0d", label, n));
+
+        // A low reading at the floor starts the climb
+        label = "low reading at the floor";
+        start_search(label);
+        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        descend(4'd15, 4'd3, label);
+        interval(1'b1, 4'd3, 1'b0, {label, ", floor reading 1"});
+        interval(1'b1, 4'd3, 1'b0, {label, ", floor reading 2"});
+        interval(1'b0, 4'd4, 1'b0, {label, ", climb to 4"});
+        interval(1'b1, 4'd4, 1'b1, {label, ", hold at 4"});
 
         // amplitude_ok stuck low
         label = "stuck low";
@@ -256,6 +268,17 @@ module search_tb;
         expect_outputs(4'd15, 1'b1, 1'b0, {label, ", released"});
         interval(1'b1, 4'd15, 1'b0, {label, ", blank after release"});
         interval(1'b1, 4'd14, 1'b0, {label, ", fresh descent"});
+
+        // Twelve floor readings at the 250 ms wait
+        wait_select = 2'd2;
+        label = "floor at the 250 ms wait";
+        start_search(label);
+        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        descend(4'd15, 4'd3, label);
+        for (int n = 1; n < 12; n++)
+            interval(1'b1, 4'd3, 1'b0, $sformatf("%s, floor reading %0d", label, n));
+        interval(1'b1, 4'd3, 1'b1, {label, ", settles after twelve readings"});
+        wait_select = 2'd0;
 
         // Interval lengths
         for (int select = 1; select < 4; select++) begin
