@@ -5,7 +5,7 @@
 ROOT    := $(abspath .)
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    = xo_bias xo_dac xo_pierce xo_loadcap xo_detector xo_squarer
+CELLS    = xo_bias xo_dac xo_pierce xo_loadcap xo_loadcap_unit xo_detector xo_squarer
 
 export PDK_ROOT ?= /opt/pdk
 

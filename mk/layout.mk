@@ -2,7 +2,10 @@
 # layout.mk                 drawn core cells from Magic Tcl scripts
 # ============================================================================
 
-LAYOUT_CELLS = xo_pierce xo_dac xo_loadcap
+# xo_loadcap_unit is one unit of the load array, built only for its own
+# sign-off, so it gets no picture and no netlist for the user commands.
+CORE_CELLS   = xo_pierce xo_dac xo_loadcap
+LAYOUT_CELLS = $(CORE_CELLS) xo_loadcap_unit
 LAYOUT_DIR   = build/layout
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
@@ -13,7 +16,7 @@ layout: layout-gds layout-pictures
 
 layout-gds: $(patsubst %,$(LAYOUT_DIR)/%.gds,$(LAYOUT_CELLS))
 
-layout-pictures: $(patsubst %,doc/%_layout.png,$(LAYOUT_CELLS))
+layout-pictures: $(patsubst %,doc/%_layout.png,$(CORE_CELLS))
 
 # Each script runs in its own folder, so the device cells that Magic's
 # generators write for one cell never mix with another's.
@@ -33,7 +36,7 @@ doc/%_layout.png: $(LAYOUT_DIR)/%.gds layout/picture.py
 # ----------------------------------------------------------------------------
 .PHONY: extracted
 
-extracted: $(patsubst %,build/extracted/%.spice,$(LAYOUT_CELLS))
+extracted: $(patsubst %,build/extracted/%.spice,$(CORE_CELLS))
 
 build/extracted/%.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $* > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
