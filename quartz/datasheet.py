@@ -69,6 +69,7 @@ BENCH_SOURCES = {
 # the calibrated code and of the detector's mismatch set.
 FIGURE_SOURCES = {
     "calibrate.amplitude_mv":         MODEL,
+    "calibrate.held_margin_mv":       MODEL,
     "calibrate.rneg_kohm":            CORE,
     "calibrate.threshold_sigma_mv":   SCHEMATIC,
     "calibrate.samples_high_at_zero": SCHEMATIC,
