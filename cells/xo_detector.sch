@@ -41,18 +41,7 @@ C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
 C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
-T {Mean of XI. MR1 and MR2 are diode-connected PMOS back to back, a pseudo-resistor that does not rectify the swing. At 4/1 with CM 1 pF the mean follows a step within a tenth of the 1 s interval.} 800 -1100 0 0 0.25 0.25 {}
-T {Mean follower. MM 4/4 from one 1/16 source, kept small because its gate leakage offsets XM through the pseudo-resistor. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -1000 0 0 {name=MR1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 -1030 0 0 {name=lMR1t lab=XI}
-C {lab_pin.sym} 840 -1000 0 0 {name=lMR1g lab=N}
-C {lab_pin.sym} 880 -970 0 0 {name=lMR1b2 lab=N}
-C {lab_pin.sym} 880 -1000 0 0 {name=lMR1k lab=XI}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -1000 0 0 {name=MR2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -1030 0 0 {name=lMR2t lab=XM}
-C {lab_pin.sym} 980 -1000 0 0 {name=lMR2g lab=N}
-C {lab_pin.sym} 1020 -970 0 0 {name=lMR2b2 lab=N}
-C {lab_pin.sym} 1020 -1000 0 0 {name=lMR2k lab=XM}
+T {Mean follower. MM 4/4 from one 1/16 source, kept small so that its gate adds little load to XM. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -1000 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -1030 0 0 {name=lcma lab=XM}
 C {lab_pin.sym} 1140 -970 0 0 {name=lcmb lab=VSS}
@@ -146,7 +135,110 @@ C {lab_pin.sym} 1320 -470 0 0 {name=lMENt lab=ENB}
 C {lab_pin.sym} 1280 -440 0 0 {name=lMENg lab=EN}
 C {lab_pin.sym} 1320 -410 0 0 {name=lMENb2 lab=VSS}
 C {lab_pin.sym} 1320 -440 0 0 {name=lMENk lab=VSS}
-T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT and O1 2 fF.} 1300 -260 0 0 0.25 0.25 {}
+T {Mean of XI} 2000 -1160 0 0 0.4 0.4 {}
+T {Two transconductor followers in series, both on PB. The first one's current is an odd function of XI - XA, so the swing does not rectify, and the second one filters its ripple.} 2000 -1130 0 0 0.25 0.25 {}
+T {A difference between the first one's saturated pull-up and pull-down currents becomes a mean error of pi/4 of the swing amplitude times that difference, so its mirror is large and its pair small.} 2000 -1110 0 0 0.25 0.25 {}
+T {MTA 1/8, about 1.4 nA at tt, slews CA at 0.7 V/ms, a 63 % time of about 1.1 ms at 500 mV swing} 2000 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -960 0 0 {name=MTA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -990 0 0 {name=lMTAt lab=VDD}
+C {lab_pin.sym} 1980 -960 0 0 {name=lMTAg lab=PB}
+C {lab_pin.sym} 2020 -930 0 0 {name=lMTAb2 lab=TA}
+C {lab_pin.sym} 2020 -960 0 0 {name=lMTAk lab=VDD}
+T {MIA and MFA 1/4, small so that the tail node, which follows the XI valley, slews little charge} 2000 -1060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -860 0 0 {name=MIA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -890 0 0 {name=lMIAt lab=TA}
+C {lab_pin.sym} 2180 -860 0 0 {name=lMIAg lab=XI}
+C {lab_pin.sym} 2220 -830 0 0 {name=lMIAb2 lab=DA}
+C {lab_pin.sym} 2220 -860 0 0 {name=lMIAk lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -860 0 0 {name=MFA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -890 0 0 {name=lMFAt lab=TA}
+C {lab_pin.sym} 2380 -860 0 0 {name=lMFAg lab=XA}
+C {lab_pin.sym} 2420 -830 0 0 {name=lMFAb2 lab=XA}
+C {lab_pin.sym} 2420 -860 0 0 {name=lMFAk lab=VDD}
+T {MDA and MOA are four 4/20 in series each, 320 um2 for a ratio sigma under 1 %. The long stacks hold the ratio as XA moves with the XI mean.} 2000 -1040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -720 0 0 {name=MDA1 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -750 0 0 {name=lMDA1t lab=DA}
+C {lab_pin.sym} 2180 -720 0 0 {name=lMDA1g lab=DA}
+C {lab_pin.sym} 2220 -690 0 0 {name=lMDA1b2 lab=DA1}
+C {lab_pin.sym} 2220 -720 0 0 {name=lMDA1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -620 0 0 {name=MDA2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -650 0 0 {name=lMDA2t lab=DA1}
+C {lab_pin.sym} 2180 -620 0 0 {name=lMDA2g lab=DA}
+C {lab_pin.sym} 2220 -590 0 0 {name=lMDA2b2 lab=DA2}
+C {lab_pin.sym} 2220 -620 0 0 {name=lMDA2k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -520 0 0 {name=MDA3 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -550 0 0 {name=lMDA3t lab=DA2}
+C {lab_pin.sym} 2180 -520 0 0 {name=lMDA3g lab=DA}
+C {lab_pin.sym} 2220 -490 0 0 {name=lMDA3b2 lab=DA3}
+C {lab_pin.sym} 2220 -520 0 0 {name=lMDA3k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -420 0 0 {name=MDA4 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -450 0 0 {name=lMDA4t lab=DA3}
+C {lab_pin.sym} 2180 -420 0 0 {name=lMDA4g lab=DA}
+C {lab_pin.sym} 2220 -390 0 0 {name=lMDA4b2 lab=VSS}
+C {lab_pin.sym} 2220 -420 0 0 {name=lMDA4k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -720 0 0 {name=MOA1 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -750 0 0 {name=lMOA1t lab=XA}
+C {lab_pin.sym} 2380 -720 0 0 {name=lMOA1g lab=DA}
+C {lab_pin.sym} 2420 -690 0 0 {name=lMOA1b2 lab=OA1}
+C {lab_pin.sym} 2420 -720 0 0 {name=lMOA1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -620 0 0 {name=MOA2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -650 0 0 {name=lMOA2t lab=OA1}
+C {lab_pin.sym} 2380 -620 0 0 {name=lMOA2g lab=DA}
+C {lab_pin.sym} 2420 -590 0 0 {name=lMOA2b2 lab=OA2}
+C {lab_pin.sym} 2420 -620 0 0 {name=lMOA2k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -520 0 0 {name=MOA3 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -550 0 0 {name=lMOA3t lab=OA2}
+C {lab_pin.sym} 2380 -520 0 0 {name=lMOA3g lab=DA}
+C {lab_pin.sym} 2420 -490 0 0 {name=lMOA3b2 lab=OA3}
+C {lab_pin.sym} 2420 -520 0 0 {name=lMOA3k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -420 0 0 {name=MOA4 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -450 0 0 {name=lMOA4t lab=OA3}
+C {lab_pin.sym} 2380 -420 0 0 {name=lMOA4g lab=DA}
+C {lab_pin.sym} 2420 -390 0 0 {name=lMOA4b2 lab=VSS}
+C {lab_pin.sym} 2420 -420 0 0 {name=lMOA4k lab=VSS}
+T {CA 31 x 31 about 2 pF, XA ripple about 5 mV pp at 500 mV} 2000 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -990 0 0 {name=lCAa lab=XA}
+C {lab_pin.sym} 2600 -930 0 0 {name=lCAb lab=VSS}
+T {MTB 1/16, about 0.5 nA, a pole near 1.2 kHz with CM that cuts XA's ripple more than 25 times} 2900 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -960 0 0 {name=MTB W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -990 0 0 {name=lMTBt lab=VDD}
+C {lab_pin.sym} 2880 -960 0 0 {name=lMTBg lab=PB}
+C {lab_pin.sym} 2920 -930 0 0 {name=lMTBb2 lab=TB}
+C {lab_pin.sym} 2920 -960 0 0 {name=lMTBk lab=VDD}
+T {MIB and MFB 2/8, offset about 2 mV sigma} 2900 -1060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -860 0 0 {name=MIB W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -890 0 0 {name=lMIBt lab=TB}
+C {lab_pin.sym} 3080 -860 0 0 {name=lMIBg lab=XA}
+C {lab_pin.sym} 3120 -830 0 0 {name=lMIBb2 lab=DB}
+C {lab_pin.sym} 3120 -860 0 0 {name=lMIBk lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -860 0 0 {name=MFB W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -890 0 0 {name=lMFBt lab=TB}
+C {lab_pin.sym} 3280 -860 0 0 {name=lMFBg lab=XM}
+C {lab_pin.sym} 3320 -830 0 0 {name=lMFBb2 lab=XM}
+C {lab_pin.sym} 3320 -860 0 0 {name=lMFBk lab=VDD}
+T {MDB and MOB two 4/16 in series each} 2900 -1040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -720 0 0 {name=MDB1 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -750 0 0 {name=lMDB1t lab=DB}
+C {lab_pin.sym} 3080 -720 0 0 {name=lMDB1g lab=DB}
+C {lab_pin.sym} 3120 -690 0 0 {name=lMDB1b2 lab=DB1}
+C {lab_pin.sym} 3120 -720 0 0 {name=lMDB1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -620 0 0 {name=MDB2 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -650 0 0 {name=lMDB2t lab=DB1}
+C {lab_pin.sym} 3080 -620 0 0 {name=lMDB2g lab=DB}
+C {lab_pin.sym} 3120 -590 0 0 {name=lMDB2b2 lab=VSS}
+C {lab_pin.sym} 3120 -620 0 0 {name=lMDB2k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -720 0 0 {name=MOB1 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -750 0 0 {name=lMOB1t lab=XM}
+C {lab_pin.sym} 3280 -720 0 0 {name=lMOB1g lab=DB}
+C {lab_pin.sym} 3320 -690 0 0 {name=lMOB1b2 lab=OB1}
+C {lab_pin.sym} 3320 -720 0 0 {name=lMOB1k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -620 0 0 {name=MOB2 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -650 0 0 {name=lMOB2t lab=OB1}
+C {lab_pin.sym} 3280 -620 0 0 {name=lMOB2g lab=DB}
+C {lab_pin.sym} 3320 -590 0 0 {name=lMOB2b2 lab=VSS}
+C {lab_pin.sym} 3320 -620 0 0 {name=lMOB2k lab=VSS}
+T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT, O1, XA and XM 2 fF.} 1300 -260 0 0 0.25 0.25 {}
 C {capa.sym} 1300 -160 0 0 {name=CWXI m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1300 -190 0 0 {name=lwXIa lab=XI}
 C {lab_pin.sym} 1300 -130 0 0 {name=lwXIb lab=VSS}
@@ -162,6 +254,12 @@ C {lab_pin.sym} 1600 -130 0 0 {name=lwOUTb lab=VSS}
 C {capa.sym} 1700 -160 0 0 {name=CWO1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1700 -190 0 0 {name=lwO1a lab=O1}
 C {lab_pin.sym} 1700 -130 0 0 {name=lwO1b lab=VSS}
+C {capa.sym} 1800 -160 0 0 {name=CWXA m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 -190 0 0 {name=lwXAa lab=XA}
+C {lab_pin.sym} 1800 -130 0 0 {name=lwXAb lab=VSS}
+C {capa.sym} 1900 -160 0 0 {name=CWXM m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1900 -190 0 0 {name=lwXMa lab=XM}
+C {lab_pin.sym} 1900 -130 0 0 {name=lwXMb lab=VSS}
 C {iopin.sym} 1700 -1100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 1700 -1070 0 0 {name=pVSS lab=VSS}
 C {ipin.sym} 1700 -1040 0 0 {name=pXI lab=XI}
