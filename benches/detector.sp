@@ -1,14 +1,7 @@
-detector: amplitude threshold of xo_detector against a ramped XI swing
+detector: amplitude threshold, mean reference and output hold of xo_detector
 * ============================================================================
-* detector.sp              detector threshold and output at both ends
+* detector.sp              detector threshold, mean reference and hold
 * ============================================================================
-* Start: the circuit at its DC operating point with DET_EN low, XI resting
-* at {xi_dc}. DET_EN rises at 50 us with 2 ns edges, and the detector has
-* settled 0.5 ms later. XI holds still until 2 ms, then its swing grows
-* linearly from 0 to 500 mV peak over 8 ms and holds there for 0.5 ms. The
-* ramp moves 1.9 mV per crystal cycle, which the valley follower tracks
-* within one valley, and the mean of XI stays at {xi_dc}, so the mean
-* reference is at rest. Steps of at most 1 us.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,6 +13,20 @@ detector: amplitude threshold of xo_detector against a ramped XI swing
 .param ramp_start = 2m
 .param ramp_time  = 8m
 .param full_swing = 0.5
+.param low_swing  = 0.2
+.param mean_step  = 0.05
+.param raise_at   = 5m
+.param step_at    = 11m
+
+* part of the run: 0 threshold ramp, 1 mean reference, 2 steady swing
+.param part       = 0
+.param level      = 0.3
+.param en_low     = 0
+.param ramp_peak  = {part == 0 ? full_swing : 0}
+.param mean_high  = {part == 1 ? full_swing : 0}
+.param mean_low   = {part == 1 ? low_swing : 0}
+.param steady     = {part == 2 ? level : 0}
+.param step_size  = {part == 1 ? mean_step : 0}
 
 * ----------------------------------------------------------------------------
 * Supply, enables and the logic's detector enable through a kit buffer
@@ -28,15 +35,19 @@ vsup  vdd_s  0      {vdd}
 rsup  vdd_s  vdd    2
 ven   en_s   0      {vdd}
 ren   en_s   en     10k
-vdet  det_s  0      pulse(0 {vdd} 50u 2n 2n 1 2)
+vdet  det_s  0      pulse({en_low} {vdd} 50u 2n 2n 1 2)
 rdet  det_s  det_a  10k
 xbd   det_a  0 0 vdd vdd det_en sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
-* XI drive: a 32.768 kHz swing ramped about the pin's DC level
+* XI drive: a 32.768 kHz swing about the pin's DC level
 * ----------------------------------------------------------------------------
-benv  swing  0      v = {full_swing} * min(max((time - {ramp_start}) / {ramp_time}, 0), 1)
-bxi   xi_s   0      v = {xi_dc} + v(swing) * sin(2 * pi * 32768 * time)
+* The mean run holds 200 mV of swing, raises it to 500 mV at raise_at and
+* steps the XI mean by 50 mV at step_at.
+benv  swing  0      v = {ramp_peak} * min(max((time - {ramp_start}) / {ramp_time}, 0), 1)
++                     + {mean_low} + ({mean_high} - {mean_low}) * (time > {raise_at}) + {steady}
+bmean mean   0      v = {xi_dc} + {step_size} * (time > {step_at})
+bxi   xi_s   0      v = v(mean) + v(swing) * sin(2 * pi * 32768 * time)
 rxi   xi_s   xi     10k
 cpad  xi     0      1p
 
@@ -44,26 +55,75 @@ cpad  xi     0      1p
 * Reference, detector and the logic's input buffer as load
 * ----------------------------------------------------------------------------
 xref  vdd 0 en pbias nbias dbias awake xo_bias
-xdut  vdd 0 xi det_en dbias amp_ok xo_detector
+videt vdd    vdd_d  0
+xdut  vdd_d 0 xi det_en dbias amp_ok xo_detector
 xamp  amp_ok 0 0 vdd vdd amp_b sky130_fd_sc_hd__buf_1
 cpb   pbias  vdd  500f
 cnb   nbias  0    50f
 
 .control
 set num_threads=1
-save amp_b swing vdd
+set wr_singlescale
+
+* ----------------------------------------------------------------------------
+* Threshold against a ramped swing, detector current on and off
+* ----------------------------------------------------------------------------
+save amp_b swing vdd videt#branch
 tran 1u 10.5m 0 1u
-meas tran supply    find v(vdd) at=2m
+meas tran supply     find v(vdd) at=2m
 let half = supply / 2
-meas tran ok_zero   find v(amp_b) at=2m
-meas tran ok_full   find v(amp_b) at=10.5m
-meas tran trip      when v(amp_b)=half rise=1 from=2m
-meas tran swing_mv  find v(swing) at=trip
-let ok_at_zero   = ok_zero gt half
-let ok_at_500mv  = ok_full gt half
-let threshold_mv = 1e3 * swing_mv
+meas tran ok_zero    find v(amp_b) at=2m
+meas tran ok_full    find v(amp_b) at=10.5m
+meas tran trip       when v(amp_b)=half rise=1 from=2m
+meas tran swing_mv   find v(swing) at=trip
+meas tran idle       avg i(videt) from=10u to=45u
+meas tran idd_zero   avg i(videt) from=1.5m to=2m
+meas tran idd_full   avg i(videt) from=10m to=10.5m
+let ok_at_zero     = ok_zero gt half
+let ok_at_500mv    = ok_full gt half
+let threshold_mv   = 1e3 * swing_mv
+let current_on_na  = 1e9 * max(idd_zero, idd_full)
+let current_off_na = 1e9 * idle
 echo "ok_at_zero = $&ok_at_zero"
 echo "ok_at_500mv = $&ok_at_500mv"
 echo "threshold_mv = $&threshold_mv"
+echo "current_on_na = $&current_on_na"
+echo "current_off_na = $&current_off_na"
+set threshold = "$&swing_mv"
+set supply = "$&supply"
+
+* ----------------------------------------------------------------------------
+* Mean reference: error at 200 mV, error, ripple and step at 500 mV
+* ----------------------------------------------------------------------------
+* Every later run starts enabled from its operating point, with the swing at
+* its level from the first cycle. Set reltol after each reset, which restores
+* the default, since at 1e-3 the mean's balance of nA pulses drifts by mV.
+alterparam part = 1
+alterparam en_low = $supply
+reset
+option reltol=1e-4
+save xi xdut.xm
+tran 1u 16m 0 1u
+wrdata detector_mean.data xi xdut.xm
+
+* ----------------------------------------------------------------------------
+* AMP_OK over the last 32 cycles at a steady swing either side of the threshold
+* ----------------------------------------------------------------------------
+alterparam part = 2
+let above = $threshold + 0.005
+alterparam level = $&above
+reset
+option reltol=1e-4
+save amp_b
+tran 1u 5m 0 1u
+wrdata detector_above.data amp_b
+
+let below = $threshold - 0.005
+alterparam level = $&below
+reset
+option reltol=1e-4
+save amp_b
+tran 1u 5m 0 1u
+wrdata detector_below.data amp_b
 .endc
 .end

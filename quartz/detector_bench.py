@@ -1,0 +1,99 @@
+# ============================================================================
+# detector_bench.py        mean reference and output hold of the detector
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quartz.waveform import F_NOMINAL, MeasurementError, read_columns
+
+PERIOD = 1 / F_NOMINAL
+WINDOW = 32                   # crystal cycles in each window
+SETTLED = 1 - np.exp(-1)      # fraction of the step that defines the time constant
+
+
+def window(time, stop, periods=WINDOW):
+    """Samples of the whole periods that end at stop."""
+    start = stop - periods * PERIOD
+    if start < time[0] or stop > time[-1] + 1e-9:
+        raise MeasurementError(f"window {start * 1e3:.3f} ms to {stop * 1e3:.3f} ms lies outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def average(time, signal, stop, periods=WINDOW):
+    """Mean over whole periods, with both ends interpolated so that a swing cancels."""
+    inside = window(time, stop, periods)
+    start = stop - periods * PERIOD
+    t = np.concatenate([[start], time[inside], [stop]])
+    y = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return np.trapezoid(y, t) / (stop - start)
+
+
+# ----------------------------------------------------------------------------
+# Mean reference
+# ----------------------------------------------------------------------------
+def step_time(time, xi, signal, step_at, stop):
+    """Time from a step of the XI mean until the signal has covered 63 % of it."""
+    start = average(time, signal, step_at)
+    step = average(time, xi, stop) - average(time, xi, step_at)
+    if abs(step) < 1e-3:
+        raise MeasurementError(f"the XI mean moves by {1e3 * step:.3f} mV at {step_at * 1e3:.3f} ms")
+    target = start + SETTLED * step
+    after = (time > step_at) & (time <= stop)
+    reached = np.flatnonzero(np.sign(step) * (signal[after] - target) >= 0)
+    if len(reached) == 0:
+        raise MeasurementError(f"the mean does not reach 63 % of the step within "
+                               f"{(stop - step_at) * 1e3:.3f} ms")
+    index = np.flatnonzero(after)[reached[0]]
+    t0, t1, v0, v1 = time[index - 1], time[index], signal[index - 1], signal[index]
+    crossing = t0 + (target - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
+    return crossing - step_at
+
+
+def mean_figures(time, xi, xm, raise_at, step_at):
+    """Error at 200 mV before raise_at, error and ripple at 500 mV before step_at, the step's 63 % time."""
+    before = window(time, step_at)
+    return {
+        "mean_error_200mv_mv": 1e3 * average(time, xm - xi, raise_at),
+        "mean_error_500mv_mv": 1e3 * average(time, xm - xi, step_at),
+        "mean_ripple_mv":      1e3 * (xm[before].max() - xm[before].min()),
+        "mean_tau_ms":         1e3 * step_time(time, xi, xm, step_at, time[-1]),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Output hold
+# ----------------------------------------------------------------------------
+def level_changes(time, output, half):
+    """Changes of the logic level in the last whole periods of a run."""
+    inside = window(time, time[-1])
+    high = output[inside] > half
+    return int(np.count_nonzero(high[1:] != high[:-1]))
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        raise_at, step_at = (float(a) for a in arguments[:2])
+        time, xi, xm = read_columns(folder / "detector_mean.data", 3)
+        result = mean_figures(time, xi, xm, raise_at, step_at)
+        for side in ("above", "below"):
+            time, output = read_columns(folder / f"detector_{side}.data", 2)
+            result[f"ok_changes_{side}"] = level_changes(time, output, supply / 2)
+    except (ValueError, MeasurementError) as error:
+        print(f"detector_bench: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
