@@ -14,7 +14,7 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
     input  code0, code1, code2, code3, en;
     output ok;
     electrical xi, xo, vdd, vss, code0, code1, code2, code3, en, ok;
-    electrical valley, mean, xi_mean, xo_mean;
+    electrical valley, stage, mean, xi_mean, xo_mean;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -49,14 +49,17 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
     parameter real offset    = 0;                     // added to the threshold, V
     parameter real np        = 1.3    from (0:inf);   // valley follower slope factor
     parameter real droop     = 1.0    from (0:inf);   // valley droop between valleys, V/s
-    parameter real tau       = 0.1    from (0:inf);   // mean reference time constant, s
+    parameter real tau       = 1e-3   from (0:inf);   // mean reference 63 % time at tau_swing, s
+    parameter real tau_swing = 0.3    from (0:inf);   // XI swing amplitude of that time, V
+    parameter real tau_lag   = 0.1e-3 from (0:inf);   // second stage's part of it, s
+    parameter real error     = 0;                     // mean reference less the XI mean, V
     parameter real gain      = 200    from (0:inf);   // comparator gain, 1/V
 
     // logic inputs
     parameter real vlogic    = 0.02   from (0:inf);   // width of a logic input's edge, V
 
     real ut, half, ibias, pinch, forward, reverse;
-    real x, trip, follow, enable;
+    real x, trip, follow, enable, rate;
 
     analog function real softplus;
         input x;
@@ -116,15 +119,22 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
         // --------------------------------------------------------------------
         // The valley node V follows XI's valleys: dV/dt = droop (1 - exp((V - XI) / np UT)),
         // so over a swing A it settles at the mean less np UT ln I0(A / np UT).
-        // The trip level is that drop at the threshold, and the mean reference is
-        // dM/dt = (XI - M) / tau. Both nodes carry 1 pF so that their equations
-        // read in volts per second.
+        // The trip level is that drop at the threshold. Each node carries 1 pF so
+        // that its equation reads in volts per second.
         x    = (threshold + offset) / (np * ut);
         trip = np * ut * log_bessel0(x);
 
         follow = exp(min((V(valley, vss) - V(xi, vss)) / (np * ut), 40));
         I(valley, vss) <+ 1e-12 * (droop * (follow - 1) + ddt(V(valley, vss)));
-        I(mean, vss)   <+ 1e-12 * ((V(mean, vss) - V(xi, vss)) / tau + ddt(V(mean, vss)));
+
+        // mean reference, two transconductor followers in series
+        // first: dS/dt = rate tanh((XI - S) / 2 np UT), a saturated pair that
+        // gives a 63 % time of pi A / (2 rate) over a swing A
+        // second: dM/dt = (S + error - M) / tau_lag
+        rate = `M_PI * tau_swing / (2 * max(tau - tau_lag, 0.1 * tau));
+        I(stage, vss) <+ 1e-12 * (-rate * tanh((V(xi, vss) - V(stage, vss)) / (2 * np * ut))
+                                  + ddt(V(stage, vss)));
+        I(mean, vss)  <+ 1e-12 * ((V(mean, vss) - V(stage, vss) - error) / tau_lag + ddt(V(mean, vss)));
 
         // comparator, low while the detector is disabled
         enable = logic_level(V(en, vss), half, vlogic);

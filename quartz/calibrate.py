@@ -20,8 +20,8 @@ def fitted_model(setup):
     parameters.update(blocks.fit_large_signal(setup, parameters, blocks.transistor_drive(setup)))
     dynamics = detector_fit.dynamics_run(setup)
     nominal = detector_fit.threshold_run(setup)
-    parameters.update({"threshold": nominal["threshold"], "np": dynamics["np"],
-                       "droop": dynamics["droop"], "tau": dynamics["tau"]})
+    parameters.update({"threshold": nominal["threshold"]})
+    parameters.update({key: dynamics[key] for key in ("np", "droop", "tau", "tau_lag", "tau_swing", "error")})
     return parameters, {"nominal": nominal, "dynamics": dynamics}
 
 
@@ -71,6 +71,7 @@ def main(arguments):
         "samples_high_at_zero":  spread["high_at_zero"],
         "samples_low_at_full":   spread["low_at_full"],
         "mean_tau_ms":           1e3 * info["dynamics"]["tau"],
+        "mean_error_mv":         1e3 * info["dynamics"]["error"],
         "feedback_vsat_mv":      1e3 * parameters["vsat"],
     })
     return 0

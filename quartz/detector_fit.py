@@ -2,23 +2,20 @@
 # detector_fit.py          detector block simulations for the model
 # ============================================================================
 
-import math
-
 import numpy as np
 from scipy import optimize
 
-from quartz import blocks
+from quartz import blocks, detector_bench
+from quartz.waveform import MeasurementError, read_columns
 
 SAMPLES      = 30            # mismatch seeds 1 to 30
 XI_DC        = 0.2           # V, the pin's DC level in use
 PROBE_SWING  = 0.3           # V, swing of the dynamics run, near the threshold
-MEAN_OFFSET  = 0.05          # V, start of the mean reference either side of XI
-MEAN_PERIODS = 5             # periods averaged at each end of the mean's window
+MEAN_STEP    = 0.05          # V, step of the XI mean
 SWING_ON     = 0.2e-3        # s
-SWING_OFF    = 3.0e-3        # s
-MEAN_WINDOW  = (0.5e-3, 3.0e-3)
-VALLEY_AT    = (2.5e-3, 3.0e-3)
-DROOP_WINDOW = (3.005e-3, 3.025e-3)
+STEP_AT      = 3.5e-3        # s
+SWING_OFF    = 6.0e-3        # s
+DROOP_WINDOW = (6.005e-3, 6.025e-3)
 
 
 def detector_lines(setup, swing_lines, mismatch_seed=None):
@@ -88,54 +85,47 @@ def mismatch_set(setup):
 # Valley follower and mean reference dynamics
 # ----------------------------------------------------------------------------
 def dynamics_run(setup):
-    """Valley drop and droop, and the mean reference's slope from two starts."""
+    """Valley drop and droop, and the mean reference's step time and error."""
     swing = [
         "vdet  det_a  0      {vdd}",
         "xbd   det_a  0 0 vdd vdd det_en sky130_fd_sc_hd__buf_1",
-        f"bxi   xi_s   0      v = {XI_DC} + {PROBE_SWING} * sin(2 * pi * 32768 * time)"
-        f" * (time > {SWING_ON}) * (time < {SWING_OFF})",
-        ".param mean_start = 0",
-        f".ic v(xdut.xm) = {{{XI_DC} + mean_start}}",
+        f"bxi   xi_s   0      v = {XI_DC} + {MEAN_STEP} * (time > {STEP_AT})"
+        f" + {PROBE_SWING} * sin(2 * pi * 32768 * time) * (time > {SWING_ON}) * (time < {SWING_OFF})",
     ]
-    # XM ripples with the swing, so its drift is read from whole-period means
-    period = 1 / 32768
-    start, stop = MEAN_WINDOW
-    stop = start + math.floor((stop - start) / period) * period
-    span = MEAN_PERIODS * period
-    control = ["echo \"start slope rest valley droop\" > dynamics.data"]
-    for offset in (-MEAN_OFFSET, MEAN_OFFSET):
-        control += [
-            f"alterparam mean_start = {offset}", "reset",
-            "save xdut.xm xdut.vv",
-            "option reltol=1e-6",
-            f"tran 0.5u {DROOP_WINDOW[1] + 10e-6} 0 0.5u",
-            f"meas tran mean_a  avg  v(xdut.xm) from={start} to={start + span}",
-            f"meas tran mean_b  avg  v(xdut.xm) from={stop - span} to={stop}",
-            f"meas tran rest    find v(xdut.vv) at={SWING_ON - 10e-6}",
-            f"meas tran valley  avg  v(xdut.vv) from={VALLEY_AT[0]} to={VALLEY_AT[1]}",
-            f"meas tran droop_a find v(xdut.vv) at={DROOP_WINDOW[0]}",
-            f"meas tran droop_b find v(xdut.vv) at={DROOP_WINDOW[1]}",
-            f"let slope = (mean_b - mean_a) / {stop - start - span}",
-            f"let droop = (droop_b - droop_a) / {DROOP_WINDOW[1] - DROOP_WINDOW[0]}",
-            f"echo \"{offset} $&slope $&rest $&valley $&droop\" >> dynamics.data",
-        ]
+    # At the default reltol the mean's balance of nA pulses drifts by mV.
+    control = [
+        "option reltol=1e-4",
+        "set wr_singlescale",
+        "save xi xdut.xa xdut.xm xdut.vv",
+        f"tran 1u {DROOP_WINDOW[1] + 10e-6} 0 1u",
+        "wrdata dynamics.data xi xdut.xa xdut.xm xdut.vv",
+    ]
     setup.run("detector_dynamics", "valley follower and mean reference dynamics",
               detector_lines(setup, swing), control, ["dynamics.data"])
     return read_dynamics(setup.folder / "dynamics.data", setup.corner["temp"])
 
 
 def read_dynamics(path, temp_c):
-    rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    if rows.shape != (2, 5):
-        raise blocks.SimulationError(f"{path}: expected two rows of five values")
-    (low, slope_low, rest, valley, droop), (high, slope_high, *_ ) = rows
-    if not slope_low > 0 > slope_high:
-        raise blocks.SimulationError(f"mean reference does not return to XI: slopes {slope_low:g}, {slope_high:g}")
-    tau = (high - low) / (slope_low - slope_high)
+    """Model parameters of the valley follower and the mean reference from one run."""
+    try:
+        time, xi, stage, mean, valley = read_columns(path, 5)
+        tau_stage = detector_bench.step_time(time, xi, stage, STEP_AT, SWING_OFF)
+        tau = detector_bench.step_time(time, xi, mean, STEP_AT, SWING_OFF)
+        error = detector_bench.average(time, mean - xi, STEP_AT)
+        drop = (np.interp(SWING_ON - 10e-6, time, valley)
+                - detector_bench.average(time, valley, STEP_AT, 16))
+    except MeasurementError as error:
+        raise blocks.SimulationError(str(error)) from None
+    droop = (np.interp(DROOP_WINDOW[1], time, valley)
+             - np.interp(DROOP_WINDOW[0], time, valley)) / (DROOP_WINDOW[1] - DROOP_WINDOW[0])
     if droop <= 0:
         raise blocks.SimulationError(f"valley node does not droop after the swing: {droop:g} V/s")
-    return {"tau": float(tau), "droop": float(droop),
-            "np": follower_slope(rest - valley, PROBE_SWING, blocks.thermal_voltage(temp_c))}
+    if not 0 < tau_stage <= tau:
+        raise blocks.SimulationError(f"first stage's step time {tau_stage:g} s does not lie within "
+                                     f"the mean's {tau:g} s")
+    return {"tau": float(tau), "tau_lag": float(tau - tau_stage), "tau_swing": PROBE_SWING,
+            "error": float(error), "droop": float(droop),
+            "np": follower_slope(drop, PROBE_SWING, blocks.thermal_voltage(temp_c))}
 
 
 def follower_slope(drop, swing, ut):

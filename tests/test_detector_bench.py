@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from quartz import detector_bench
+from quartz import blocks, detector_bench, detector_fit
 from quartz.crystal import F_NOMINAL
 from quartz.waveform import MeasurementError
 
@@ -87,3 +87,45 @@ def test_garbled_data_fails(tmp_path):
     with pytest.raises(MeasurementError):
         detector_bench.read_columns(path, 3)
     assert detector_bench.main([]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Model parameters from the dynamics run
+# ----------------------------------------------------------------------------
+def dynamics_file(path, tau=1.0e-3, lag=0.2e-3, error=2e-3, droop=900.0, drop=0.15):
+    """Columns time, XI, first stage, mean and valley of the dynamics run."""
+    time = np.arange(0, detector_fit.DROOP_WINDOW[1] + 10e-6, 1e-6)
+    on = (time > detector_fit.SWING_ON) & (time < detector_fit.SWING_OFF)
+    level = detector_fit.XI_DC + detector_fit.MEAN_STEP * (time > detector_fit.STEP_AT)
+    xi = level + detector_fit.PROBE_SWING * np.sin(OMEGA * time) * on
+    rise = np.clip(time - detector_fit.STEP_AT, 0, None)
+    stage = level - detector_fit.MEAN_STEP * (time > detector_fit.STEP_AT) * np.exp(-rise / (tau - lag))
+    mean = level + error - detector_fit.MEAN_STEP * (time > detector_fit.STEP_AT) * np.exp(-rise / tau)
+    valley = np.where(time < detector_fit.SWING_ON, 1.0, 1.0 - drop)
+    valley = np.where(time > detector_fit.SWING_OFF,
+                      1.0 - drop + droop * (time - detector_fit.SWING_OFF), valley)
+    np.savetxt(path, np.column_stack([time, xi, stage, mean, valley]))
+    return path
+
+
+def test_dynamics_give_the_mean_and_valley_parameters(tmp_path):
+    result = detector_fit.read_dynamics(dynamics_file(tmp_path / "dynamics.data"), 27)
+    assert result["tau"] == pytest.approx(1.0e-3, rel=0.01)
+    assert result["tau_lag"] == pytest.approx(0.2e-3, rel=0.05)
+    assert result["error"] == pytest.approx(2e-3, abs=1e-5)
+    assert result["droop"] == pytest.approx(900, rel=1e-3)
+    ut = blocks.thermal_voltage(27)
+    assert result["np"] * ut * blocks.log_bessel0(0.3 / (result["np"] * ut)) == pytest.approx(0.15, rel=1e-3)
+
+
+def test_dynamics_with_a_first_stage_slower_than_the_mean_fail(tmp_path):
+    path = dynamics_file(tmp_path / "dynamics.data", tau=0.5e-3, lag=-0.5e-3)
+    with pytest.raises(blocks.SimulationError, match="first stage"):
+        detector_fit.read_dynamics(path, 27)
+
+
+def test_garbled_dynamics_fail(tmp_path):
+    path = tmp_path / "dynamics.data"
+    path.write_text("start slope rest valley droop\n-0.02 -0.1 1.0 0.77 900\n")
+    with pytest.raises(blocks.SimulationError):
+        detector_fit.read_dynamics(path, 27)

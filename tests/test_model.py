@@ -84,24 +84,6 @@ def test_follower_slope_fails_outside_the_swing():
         detector_fit.follower_slope(-0.01, 0.3, UT)
 
 
-def test_mean_time_constant_from_two_starts(tmp_path):
-    # slopes -(v - v0) / tau with tau 50 ms and rest 5 mV below XI
-    tau, rest = 50e-3, -5e-3
-    rows = [f"{v} {-(v - rest) / tau} 1.0 0.77 900" for v in (-0.02, 0.02)]
-    path = tmp_path / "dynamics.data"
-    path.write_text("start slope rest valley droop\n" + "\n".join(rows) + "\n")
-    result = detector_fit.read_dynamics(path, 27)
-    assert result["tau"] == pytest.approx(tau)
-    assert result["droop"] == pytest.approx(900)
-
-
-def test_mean_reference_that_runs_away_fails(tmp_path):
-    path = tmp_path / "dynamics.data"
-    path.write_text("start slope rest valley droop\n-0.02 -0.1 1.0 0.77 900\n0.02 0.1 1.0 0.77 900\n")
-    with pytest.raises(blocks.SimulationError):
-        detector_fit.read_dynamics(path, 27)
-
-
 # ----------------------------------------------------------------------------
 # Calibration record
 # ----------------------------------------------------------------------------
