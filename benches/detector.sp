@@ -12,6 +12,7 @@ detector: amplitude threshold, mean reference and output hold of xo_detector
 .param xi_dc      = 0.2
 .param ramp_start = 2m
 .param ramp_time  = 8m
+.param ramp_hold  = 0.5m
 .param full_swing = 0.5
 .param low_swing  = 0.2
 .param mean_step  = 0.05
@@ -42,9 +43,16 @@ xbd   det_a  0 0 vdd vdd det_en sky130_fd_sc_hd__buf_1
 * ----------------------------------------------------------------------------
 * XI drive: a 32.768 kHz swing about the pin's DC level
 * ----------------------------------------------------------------------------
+* The threshold run ramps the swing up to 500 mV and back down at the same
+* rate. The comparator lags a ramp by 5 mV to 20 mV, one way on the rise and
+* the other on the fall, so the threshold is the mean of the two crossings,
+* which lies within a few mV of the level that holds AMP_OK in a steady swing.
 * The mean run holds 200 mV of swing, raises it to 500 mV at raise_at and
 * steps the XI mean by 50 mV at step_at.
-benv  swing  0      v = {ramp_peak} * min(max((time - {ramp_start}) / {ramp_time}, 0), 1)
+.param ramp_top   = {ramp_start + ramp_time}
+.param ramp_end   = {ramp_top + ramp_hold + ramp_time}
+benv  swing  0      v = {ramp_peak} * min(max((time - {ramp_start}) / {ramp_time}, 0),
++                                         min(max(({ramp_end} - time) / {ramp_time}, 0), 1))
 +                     + {mean_low} + ({mean_high} - {mean_low}) * (time > {raise_at}) + {steady}
 bmean mean   0      v = {xi_dc} + {step_size} * (time > {step_at})
 bxi   xi_s   0      v = v(mean) + v(swing) * sin(2 * pi * 32768 * time)
@@ -69,27 +77,34 @@ set wr_singlescale
 * Threshold against a ramped swing, detector current on and off
 * ----------------------------------------------------------------------------
 save amp_b swing vdd videt#branch
-tran 1u 10.5m 0 1u
+tran 1u 18.5m 0 1u
 meas tran supply     find v(vdd) at=2m
 let half = supply / 2
 meas tran ok_zero    find v(amp_b) at=2m
 meas tran ok_full    find v(amp_b) at=10.5m
-meas tran trip       when v(amp_b)=half rise=1 from=2m
-meas tran swing_mv   find v(swing) at=trip
+meas tran trip_up    when v(amp_b)=half rise=1 from=2m
+meas tran swing_up   find v(swing) at=trip_up
+meas tran trip_down  when v(amp_b)=half fall=1 from=10.5m
+meas tran swing_down find v(swing) at=trip_down
 meas tran idle       avg i(videt) from=10u to=45u
 meas tran idd_zero   avg i(videt) from=1.5m to=2m
 meas tran idd_full   avg i(videt) from=10m to=10.5m
-let ok_at_zero     = ok_zero gt half
-let ok_at_500mv    = ok_full gt half
-let threshold_mv   = 1e3 * swing_mv
-let current_on_na  = 1e9 * max(idd_zero, idd_full)
-let current_off_na = 1e9 * idle
+let swing_at          = (swing_up + swing_down) / 2
+let ok_at_zero        = ok_zero gt half
+let ok_at_500mv       = ok_full gt half
+let threshold_mv      = 1e3 * swing_at
+let threshold_up_mv   = 1e3 * swing_up
+let threshold_down_mv = 1e3 * swing_down
+let current_on_na     = 1e9 * max(idd_zero, idd_full)
+let current_off_na    = 1e9 * idle
 echo "ok_at_zero = $&ok_at_zero"
 echo "ok_at_500mv = $&ok_at_500mv"
 echo "threshold_mv = $&threshold_mv"
+echo "threshold_up_mv = $&threshold_up_mv"
+echo "threshold_down_mv = $&threshold_down_mv"
 echo "current_on_na = $&current_on_na"
 echo "current_off_na = $&current_off_na"
-set threshold = "$&swing_mv"
+set threshold = "$&swing_at"
 set supply = "$&supply"
 
 * ----------------------------------------------------------------------------

@@ -19,7 +19,7 @@ def fitted_model(setup):
     parameters, _ = blocks.fit_core(core, setup.corner["temp"])
     parameters.update(blocks.fit_large_signal(setup, parameters, blocks.transistor_drive(setup)))
     dynamics = detector_fit.dynamics_run(setup)
-    nominal = detector_fit.threshold_run(setup)
+    nominal = detector_fit.threshold_run(setup, both_ways=True)
     parameters.update({"threshold": nominal["threshold"]})
     parameters.update({key: dynamics[key] for key in ("np", "droop", "tau", "tau_lag", "tau_swing", "error")})
     return parameters, {"nominal": nominal, "dynamics": dynamics}

@@ -74,6 +74,11 @@ def level_changes(time, output, half):
     return int(np.count_nonzero(high[1:] != high[:-1]))
 
 
+def final_level(time, output, half):
+    """Logic level at the end of a run, 1 for high."""
+    return int(output[-1] > half)
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -87,6 +92,7 @@ def main(arguments):
         for side in ("above", "below"):
             time, output = read_columns(folder / f"detector_{side}.data", 2)
             result[f"ok_changes_{side}"] = level_changes(time, output, supply / 2)
+            result[f"ok_level_{side}"] = final_level(time, output, supply / 2)
     except (ValueError, MeasurementError) as error:
         print(f"detector_bench: {error}", file=sys.stderr)
         return 1

@@ -38,27 +38,46 @@ def detector_lines(setup, swing_lines, mismatch_seed=None):
 # ----------------------------------------------------------------------------
 # Threshold, nominal and over the mismatch set
 # ----------------------------------------------------------------------------
-def threshold_run(setup, seed=None):
-    """AMP_OK at zero swing and at 500 mV, and the swing at which it rises."""
+def threshold_run(setup, seed=None, both_ways=False):
+    """AMP_OK at zero swing and at 500 mV, and the swing at which it rises.
+
+    With both_ways the swing ramps back down at the same rate, and the
+    threshold is the mean of the rising and the falling crossing, since the
+    comparator lags a ramp by 5 mV to 20 mV either way. The mismatch set
+    ramps up alone, because the lag barely differs between samples.
+    """
     name = "detector_nominal" if seed is None else f"detector_seed{seed}"
+    ramp = "min(max((time - 2m) / 8m, 0), 1)"
+    stop = "10.5m"
+    if both_ways:
+        ramp = "min(max((time - 2m) / 8m, 0), min(max((18.5m - time) / 8m, 0), 1))"
+        stop = "18.5m"
     swing = [
         "vdet  det_s  0      pulse(0 {vdd} 50u 2n 2n 1 2)",
         "rdet  det_s  det_a  10k",
         "xbd   det_a  0 0 vdd vdd det_en sky130_fd_sc_hd__buf_1",
-        f"benv  swing  0      v = 0.5 * min(max((time - 2m) / 8m, 0), 1)",
+        f"benv  swing  0      v = 0.5 * {ramp}",
         f"bxi   xi_s   0      v = {XI_DC} + v(swing) * sin(2 * pi * 32768 * time)",
     ]
     # 2 us steps move the threshold by under 0.02 mV against the detector
     # bench's 1 us (seeds 1 and 2 at tt) in two thirds of the time
     control = [
         "save amp_b swing vdd",
-        "tran 2u 10.5m 0 2u",
+        f"tran 2u {stop} 0 2u",
         "meas tran supply   find v(vdd) at=2m",
         "let half = supply / 2",
         "meas tran ok_zero  find v(amp_b) at=2m",
         "meas tran ok_full  find v(amp_b) at=10.5m",
         "meas tran trip     when v(amp_b)=half rise=1 from=2m",
         "meas tran swing_at find v(swing) at=trip",
+    ]
+    if both_ways:
+        control += [
+            "meas tran trip_down  when v(amp_b)=half fall=1 from=10.5m",
+            "meas tran swing_down find v(swing) at=trip_down",
+            "let swing_at = (swing_at + swing_down) / 2",
+        ]
+    control += [
         "let zero_high = ok_zero gt half",
         "let full_high = ok_full gt half",
         f"echo \"$&zero_high $&full_high $&swing_at\" > {name}.data",

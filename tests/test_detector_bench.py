@@ -81,6 +81,13 @@ def test_level_changes_count_toggles_in_the_last_cycles_only():
     assert 62 <= changes <= 64
 
 
+def test_final_level_reads_the_last_sample_either_way():
+    time = np.arange(0, 5e-3, 1e-6)
+    rising = np.where(time < 3e-3, 0.0, 1.8)
+    assert detector_bench.final_level(time, rising, 0.9) == 1
+    assert detector_bench.final_level(time, 1.8 - rising, 0.9) == 0
+
+
 def test_garbled_data_fails(tmp_path):
     path = tmp_path / "detector_mean.data"
     path.write_text("0 0.2 0.2\n1e-6 0.2\n")
