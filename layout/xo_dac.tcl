@@ -4,6 +4,9 @@
 # Each array column holds one unit, its source device MA above its drain
 # device MB. The weight buses run in the channel between the two rows.
 
+# Magic loads an xo_dac.mag left by an earlier run and draws over it, so
+# remove it first.
+file delete -force xo_dac.mag
 load xo_dac
 
 # ----------------------------------------------------------------------------
@@ -88,7 +91,8 @@ proc port_label {name layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-set unit_a      {w 1    l 3 nf 1 guard 0 topc 1 botc 0}
+set length_a    3.0
+set unit_a      [list w 1 l $length_a nf 1 guard 0 topc 1 botc 0]
 set unit_b      {w 2    l 1 nf 1 guard 0 topc 0 botc 1}
 set switch_pfet {w 1    l 1 nf 1 guard 0 topc 0 botc 1}
 set driver_p    {w 0.42 l 1 nf 1 guard 0 topc 0 botc 1}
@@ -98,7 +102,9 @@ set driver_n    {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0}
 # centre and every other weight is mirrored about it.
 set columns {-1 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 -1}
 
-set pitch      4.5
+# MA contact offset and column pitch follow its length
+set edge_a     [expr {$length_a / 2.0 + 0.145}]
+set pitch      [expr {$length_a + 1.5}]
 set x_first    4.0
 set x_last     [expr {$x_first + 16 * $pitch}]
 set y_a        20.0
@@ -171,9 +177,9 @@ foreach bit $columns {
 
         # dummy gates to the nearest spine
         if {$index == 0} {set xs $x_spine_l} else {set xs $x_spine_r}
-        hwire metal1 [expr {$y_a + 0.64}] [expr {$x - 1.4}] $xs 0.23
+        hwire metal1 [expr {$y_a + 0.64}] [expr {$x - $edge_a + 0.245}] $xs 0.23
         hwire metal1 [expr {$y_b - 1.14}] [expr {$x - 0.4}] $xs 0.23
-        hwire metal1 [expr {$y_a + 0.64}] [expr {$x + 1.4}] $xs 0.23
+        hwire metal1 [expr {$y_a + 0.64}] [expr {$x + $edge_a - 0.245}] $xs 0.23
         hwire metal1 [expr {$y_b - 1.14}] [expr {$x + 0.4}] $xs 0.23
     } else {
         set n [lindex $count $bit]
@@ -189,12 +195,12 @@ foreach bit $columns {
     }
 
     # MA source and drain down, MB source and drain up into the channel
-    vwire metal1 [expr {$x - 1.645}] [expr {$y_a - 0.3}] [expr {$y_source_a - 0.16}]
-    vwire metal1 [expr {$x + 1.645}] [expr {$y_a - 0.3}] [expr {$y_drain_a - 0.16}]
+    vwire metal1 [expr {$x - $edge_a}] [expr {$y_a - 0.3}] [expr {$y_source_a - 0.16}]
+    vwire metal1 [expr {$x + $edge_a}] [expr {$y_a - 0.3}] [expr {$y_drain_a - 0.16}]
     vwire metal1 [expr {$x - 0.645}] [expr {$y_b + 0.8}] [expr {$y_source_b + 0.16}]
     vwire metal1 [expr {$x + 0.645}] [expr {$y_b + 0.8}] [expr {$y_drain_b + 0.16}]
-    via1 [expr {$x - 1.645}] $y_source_a
-    via1 [expr {$x + 1.645}] $y_drain_a
+    via1 [expr {$x - $edge_a}] $y_source_a
+    via1 [expr {$x + $edge_a}] $y_drain_a
     via1 [expr {$x - 0.645}] $y_source_b
     via1 [expr {$x + 0.645}] $y_drain_b
     incr index
