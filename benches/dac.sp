@@ -61,8 +61,10 @@ end
 let steps = current[1,12] - current[0,11]
 let mean_step = (current[12] - current[0]) / 12
 let step_min_lsb = vecmin(steps) / mean_step
+let code5_na = 1e9 * current[2]
 let code15_na = 1e9 * current[12]
 echo "step_min_lsb = $&step_min_lsb"
+echo "code5_na = $&code5_na"
 echo "code15_na = $&code15_na"
 .endc
 .end
