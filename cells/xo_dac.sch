@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {xo_dac          4-bit binary-weighted PMOS current DAC} 0 -960 0 0 0.5 0.5 {}
-T {Each unit is a self-cascode pair on PBIAS. The 1/3 source device gives 1.3 times the current of the 1/4 reference diode and sits in triode under the 2/1 drain device (S ratio 6),} 0 -900 0 0 0.25 0.25 {}
+T {Each unit is a self-cascode pair on PBIAS. The 1/2.3 source device gives 1.5 times the current of a 1/4 reference diode unit and sits in triode under the 2/1 drain device (S ratio 4.6),} 0 -900 0 0 0.25 0.25 {}
 T {which raises the output resistance with no extra bias line, so the code 15 current moves little from 1.62 V to 1.98 V.} 0 -880 0 0 0.25 0.25 {}
-T {Units are repeated 1, 2, 4 and 8 times, never multiplied, so each carries its own mismatch draw. Unit about 11.5 nA at tt, because M0 runs at n = 1.5 and needs 170 nA for 4.3 uS at code 15.} 0 -860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MA0[0:0] W=1 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Units are repeated 1, 2, 4 and 8 times, never multiplied, so each carries its own mismatch draw. Unit about 12.9 nA at tt, 194 nA at code 15.} 0 -860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MA0[0:0] W=1 L=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=lMA000t lab=VDD}
 C {lab_pin.sym} -20 -700 0 0 {name=lMA000g lab=PBIAS}
 C {lab_pin.sym} 20 -670 0 0 {name=lMA000b2 lab=A0}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=lMNE0t lab=X0}
 C {lab_pin.sym} -20 -40 0 0 {name=lMNE0g lab=EN}
 C {lab_pin.sym} 20 -10 0 0 {name=lMNE0b2 lab=VSS}
 C {lab_pin.sym} 20 -40 0 0 {name=lMNE0k lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA1[1:0] W=1 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA1[1:0] W=1 L=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -730 0 0 {name=lMA110t lab=VDD}
 C {lab_pin.sym} 280 -700 0 0 {name=lMA110g lab=PBIAS}
 C {lab_pin.sym} 320 -670 0 0 {name=lMA110b2 lab=A1}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 320 -70 0 0 {name=lMNE1t lab=X1}
 C {lab_pin.sym} 280 -40 0 0 {name=lMNE1g lab=EN}
 C {lab_pin.sym} 320 -10 0 0 {name=lMNE1b2 lab=VSS}
 C {lab_pin.sym} 320 -40 0 0 {name=lMNE1k lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MA2[3:0] W=1 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MA2[3:0] W=1 L=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -730 0 0 {name=lMA230t lab=VDD}
 C {lab_pin.sym} 580 -700 0 0 {name=lMA230g lab=PBIAS}
 C {lab_pin.sym} 620 -670 0 0 {name=lMA230b2 lab=A2}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 620 -70 0 0 {name=lMNE2t lab=X2}
 C {lab_pin.sym} 580 -40 0 0 {name=lMNE2g lab=EN}
 C {lab_pin.sym} 620 -10 0 0 {name=lMNE2b2 lab=VSS}
 C {lab_pin.sym} 620 -40 0 0 {name=lMNE2k lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MA3[7:0] W=1 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MA3[7:0] W=1 L=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=lMA370t lab=VDD}
 C {lab_pin.sym} 880 -700 0 0 {name=lMA370g lab=PBIAS}
 C {lab_pin.sym} 920 -670 0 0 {name=lMA370b2 lab=A3}
@@ -148,6 +148,8 @@ C {lab_pin.sym} 920 -70 0 0 {name=lMNE3t lab=X3}
 C {lab_pin.sym} 880 -40 0 0 {name=lMNE3g lab=EN}
 C {lab_pin.sym} 920 -10 0 0 {name=lMNE3b2 lab=VSS}
 C {lab_pin.sym} 920 -40 0 0 {name=lMNE3k lab=VSS}
+T {MA0 to MA3 L 2.3, for at least 525 kOhm at code 15 in the worst of 30 samples at ff devices, high passives, 1.98 V and 70 C} 1200 -700 0 0 0.25 0.25 {}
+T {MB0 to MB3 2/1, wide and short so that MA stays in triode} 1200 -560 0 0 0.25 0.25 {}
 T {MS0 to MS3 1/1 switch each weight into IOUT. With the gate at VSS they are deep in triode and drop under 1 mV at 68 nA.} 1200 -420 0 0 0.25 0.25 {}
 T {Gate drive is NAND(CODEk, EN) from 0.42/1 devices, so EN low opens every switch. CODE is static, so the gates draw no steady current.} 1200 -260 0 0 0.25 0.25 {}
 C {iopin.sym} 1600 -700 0 0 {name=pVDD lab=VDD}

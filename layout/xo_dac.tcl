@@ -91,7 +91,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-set length_a    3.0
+set length_a    2.3
 set unit_a      [list w 1 l $length_a nf 1 guard 0 topc 1 botc 0]
 set unit_b      {w 2    l 1 nf 1 guard 0 topc 0 botc 1}
 set switch_pfet {w 1    l 1 nf 1 guard 0 topc 0 botc 1}
