@@ -14,7 +14,7 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
     input  code0, code1, code2, code3, en;
     output ok;
     electrical xi, xo, vdd, vss, code0, code1, code2, code3, en, ok;
-    electrical valley, stage, mean, xi_mean, xo_mean;
+    electrical valley, stage, mean, compare, xi_mean, xo_mean;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -45,8 +45,8 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
     parameter real cx        = 0      from [0:inf);   // capacitance XI to XO, F
 
     // detector
-    parameter real threshold = 0.3    from (0:inf);   // XI swing amplitude at the trip, V
-    parameter real offset    = 0;                     // added to the threshold, V
+    parameter real trip      = 0.25   from (0:inf);   // mean less valley, cycle average, at the threshold, V
+    parameter real tau_cmp   = 0.5e-3 from (0:inf);   // comparator's averaging time, s
     parameter real np        = 1.3    from (0:inf);   // valley follower slope factor
     parameter real droop     = 1.0    from (0:inf);   // valley droop between valleys, V/s
     parameter real tau       = 1e-3   from (0:inf);   // mean reference 63 % time at tau_swing, s
@@ -59,7 +59,7 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
     parameter real vlogic    = 0.02   from (0:inf);   // width of a logic input's edge, V
 
     real ut, half, ibias, pinch, forward, reverse;
-    real x, trip, follow, enable, rate;
+    real follow, enable, rate;
 
     analog function real softplus;
         input x;
@@ -73,13 +73,6 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
         logic_level = 0.5 * (1 + tanh((v - half) / width));
     endfunction
 
-    // ln I0(x), series below 2 and asymptotic above, within 1e-3 at the seam
-    analog function real log_bessel0;
-        input x;
-        real x;
-        log_bessel0 = x < 2 ? ln(1 + x * x / 4 + x * x * x * x / 64 + x * x * x * x * x * x / 2304)
-                            : x - 0.5 * ln(2 * `M_PI * x) + ln(1 + 1 / (8 * x) + 9 / (128 * x * x));
-    endfunction
 
     analog begin
         ut   = $vt;
@@ -117,13 +110,11 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
         // --------------------------------------------------------------------
         // Amplitude detector
         // --------------------------------------------------------------------
-        // The valley node V follows XI's valleys: dV/dt = droop (1 - exp((V - XI) / np UT)),
-        // so over a swing A it settles at the mean less np UT ln I0(A / np UT).
-        // The trip level is that drop at the threshold. Each node carries 1 pF so
-        // that its equation reads in volts per second.
-        x    = (threshold + offset) / (np * ut);
-        trip = np * ut * log_bessel0(x);
-
+        // The valley node V follows XI's valleys: dV/dt = droop (1 - exp((V - XI) / np UT)).
+        // Between valleys it droops, so the comparator averages the mean less V
+        // over a few cycles, as the circuit's slow comparator does, and trips at
+        // that average's value at the threshold amplitude. Each node carries 1 pF
+        // so that its equation reads in volts per second.
         follow = exp(min((V(valley, vss) - V(xi, vss)) / (np * ut), 40));
         I(valley, vss) <+ 1e-12 * (droop * (follow - 1) + ddt(V(valley, vss)));
 
@@ -137,8 +128,9 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
         I(mean, vss)  <+ 1e-12 * ((V(mean, vss) - V(stage, vss) - error) / tau_lag + ddt(V(mean, vss)));
 
         // comparator, low while the detector is disabled
+        I(compare, vss) <+ 1e-12 * ((V(compare, vss) - V(mean, vss) + V(valley, vss)) / tau_cmp
+                                    + ddt(V(compare, vss)));
         enable = logic_level(V(en, vss), half, vlogic);
-        V(ok, vss) <+ V(vdd, vss) * enable
-                    * 0.5 * (1 + tanh(gain * (V(mean, vss) - V(valley, vss) - trip)));
+        V(ok, vss) <+ V(vdd, vss) * enable * 0.5 * (1 + tanh(gain * (V(compare, vss) - trip)));
     end
 endmodule

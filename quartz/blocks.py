@@ -117,6 +117,8 @@ class Setup:
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         log = self.folder / f"{name}.log"
+        if "SIGNOFF_DIR" not in os.environ:
+            deck.kit_init(self.folder)
         with log.open("w") as handle:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
                                        stdout=handle, stderr=subprocess.STDOUT)

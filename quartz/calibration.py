@@ -5,7 +5,7 @@
 import numpy as np
 from scipy import optimize
 
-from quartz import blocks, search_run
+from quartz import blocks, detector_fit, search_run
 from quartz.crystal import F_NOMINAL
 
 POINTS_PER_CYCLE = 50
@@ -33,7 +33,7 @@ def calibration_lines(setup, parameters, wait_select, amplitude):
         "vzero zero   0      0",
         f"xxtal xi xo 0 crystal ag={amplitude}",
         "ncore xi xo vdd 0 code0 code1 code2 code3 det_en ok core",
-        blocks.model_card(parameters),
+        blocks.model_card(detector_fit.model_card_values(parameters, setup.corner["temp"])),
 
         # The squaring amplifier is modelled by the clock bridge's comparator
         # on XI against XO, with 10 mV of hysteresis.

@@ -82,6 +82,16 @@ def header(corner):
     return lines
 
 
+def kit_init(folder):
+    """The kit's ngspice start-up lines as the folder's .spiceinit, one thread a run.
+
+    The kit asks for its start-up file beside every run, and without its
+    BSIM mode a user's figure differs from the sign-off's by up to 1 %.
+    """
+    lines = (COMBINED / "spinit").read_text().splitlines() + ["set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def netlist_include(line):
     """A drawn cell's schematic include, turned to its extraction."""
     match = re.match(r"^\.include \.\./build/netlist/(\w+)\.spice\s*$", line)
@@ -127,6 +137,7 @@ def simulate(bench, values, folder=None, stop=None, monitor=None, name=None, cou
     deck = folder / f"{bench}.sp"
     text = deck_text(bench, values)
     deck.write_text(text)
+    kit_init(folder)
     environment = dict(os.environ, ROOT=str(ROOT))
     title = f"{bench} {values['CORNER']['name']}"
     log = folder / f"{bench}.log"

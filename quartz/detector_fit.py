@@ -2,10 +2,13 @@
 # detector_fit.py          detector block simulations for the model
 # ============================================================================
 
+import math
+
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from quartz import blocks, detector_bench
+from quartz.crystal import F_NOMINAL
 from quartz.waveform import MeasurementError, read_columns
 
 SAMPLES      = 30            # mismatch seeds 1 to 30
@@ -144,15 +147,55 @@ def read_dynamics(path, temp_c):
                                      f"the mean's {tau:g} s")
     return {"tau": float(tau), "tau_lag": float(tau - tau_stage), "tau_swing": PROBE_SWING,
             "error": float(error), "droop": float(droop),
-            "np": follower_slope(drop, PROBE_SWING, blocks.thermal_voltage(temp_c))}
+            "np": follower_slope(drop, PROBE_SWING, droop, blocks.thermal_voltage(temp_c))}
 
 
-def follower_slope(drop, swing, ut):
-    """Slope factor n for which n UT ln I0(swing / n UT) equals the valley's drop."""
+def valley_drop(swing, n, droop, ut, cycles=12, averaged=4):
+    """Mean less the valley node, averaged over a cycle, for the model's follower equation.
+
+    The node droops between valleys, so its average lies off the constant-node
+    value n UT ln I0(swing / n UT) by a part of the droop per cycle. The
+    equation is run from that value until the last cycles repeat.
+    """
+    if not (swing > 0 and n > 0 and droop > 0 and ut > 0):
+        raise blocks.SimulationError(f"valley drop asked for swing {swing:g} V, n {n:g}, droop {droop:g} V/s")
+    period = 1 / F_NOMINAL
+    omega = 2 * math.pi * F_NOMINAL
+    scale = n * ut
+
+    def slope(t, v):
+        return droop * (1 - np.exp(np.minimum((v - swing * np.sin(omega * t)) / scale, 40)))
+
+    def jacobian(t, v):
+        return [[-droop / scale * np.exp(min((v[0] - swing * math.sin(omega * t)) / scale, 40))]]
+
+    start = -scale * blocks.log_bessel0(swing / scale)
+    solved = integrate.solve_ivp(slope, (0, cycles * period), [start], method="Radau", jac=jacobian,
+                                 rtol=1e-8, atol=1e-9, max_step=period / 200, dense_output=True)
+    if not solved.success:
+        raise blocks.SimulationError(f"valley equation failed: {solved.message}")
+    time = np.linspace((cycles - averaged) * period, cycles * period, 400 * averaged + 1)
+    return float(-np.trapezoid(solved.sol(time)[0], time) / (averaged * period))
+
+
+def follower_slope(drop, swing, droop, ut):
+    """Slope factor n for which the model's follower gives the circuit's average valley drop."""
     if not 0 < drop < swing:
         raise blocks.SimulationError(f"valley drop {drop:g} V lies outside 0 to {swing:g} V")
 
     def residual(n):
-        return n * ut * blocks.log_bessel0(swing / (n * ut)) - drop
+        return valley_drop(swing, n, droop, ut) - drop
 
-    return float(optimize.brentq(residual, 0.3, 20))
+    try:
+        return float(optimize.brentq(residual, 0.3, 20, xtol=1e-4))
+    except ValueError:
+        raise blocks.SimulationError(f"no slope factor gives a valley drop of {drop:g} V") from None
+
+
+def model_card_values(parameters, temp_c):
+    """Model parameters with the detector's threshold and offset turned into its trip level."""
+    values = {key: value for key, value in parameters.items() if key not in ("threshold", "offset")}
+    amplitude = parameters["threshold"] + parameters.get("offset", 0.0)
+    values["trip"] = parameters["error"] + valley_drop(amplitude, parameters["np"], parameters["droop"],
+                                                       blocks.thermal_voltage(temp_c))
+    return values

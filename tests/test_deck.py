@@ -41,3 +41,10 @@ def test_corner_values_follow_the_bench_parameters():
     assert text.rstrip().endswith(".end")
     lines = text.splitlines()
     assert lines.index(".param code=3", lines.index(".param code=15")) > lines.index(".param code=15")
+
+
+def test_user_runs_get_the_kit_init_and_one_thread(tmp_path):
+    deck.kit_init(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in lines
+    assert lines[-1] == "set num_threads=1"

@@ -122,7 +122,7 @@ def test_dynamics_give_the_mean_and_valley_parameters(tmp_path):
     assert result["error"] == pytest.approx(2e-3, abs=1e-5)
     assert result["droop"] == pytest.approx(900, rel=1e-3)
     ut = blocks.thermal_voltage(27)
-    assert result["np"] * ut * blocks.log_bessel0(0.3 / (result["np"] * ut)) == pytest.approx(0.15, rel=1e-3)
+    assert detector_fit.valley_drop(0.3, result["np"], result["droop"], ut) == pytest.approx(0.15, rel=1e-3)
 
 
 def test_dynamics_with_a_first_stage_slower_than_the_mean_fail(tmp_path):

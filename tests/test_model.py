@@ -71,17 +71,39 @@ def test_ekv_current_is_exponential_in_weak_inversion_and_zero_at_zero_drain():
 # ----------------------------------------------------------------------------
 # Detector
 # ----------------------------------------------------------------------------
-def test_follower_slope_inverts_the_valley_drop():
+def test_valley_drop_with_little_droop_is_the_constant_node_value():
     n = 1.8
-    drop = n * UT * blocks.log_bessel0(0.3 / (n * UT))
-    assert detector_fit.follower_slope(drop, 0.3, UT) == pytest.approx(n, rel=1e-4)
+    constant = n * UT * blocks.log_bessel0(0.3 / (n * UT))
+    assert detector_fit.valley_drop(0.3, n, 1.0, UT) == pytest.approx(constant, abs=1e-4)
+    assert detector_fit.valley_drop(0.15, n, 1.0, UT) < 0.6 * constant
+
+
+def test_valley_drop_fails_on_a_garbled_parameter():
+    with pytest.raises(blocks.SimulationError):
+        detector_fit.valley_drop(0.3, 1.8, -5.0, UT)
+
+
+def test_follower_slope_inverts_the_valley_drop():
+    drop = detector_fit.valley_drop(0.3, 1.8, 700.0, UT)
+    assert detector_fit.follower_slope(drop, 0.3, 700.0, UT) == pytest.approx(1.8, rel=1e-3)
 
 
 def test_follower_slope_fails_outside_the_swing():
     with pytest.raises(blocks.SimulationError):
-        detector_fit.follower_slope(0.35, 0.3, UT)
+        detector_fit.follower_slope(0.35, 0.3, 700.0, UT)
     with pytest.raises(blocks.SimulationError):
-        detector_fit.follower_slope(-0.01, 0.3, UT)
+        detector_fit.follower_slope(-0.01, 0.3, 700.0, UT)
+
+
+def test_trip_is_the_mean_error_and_the_drop_at_the_offset_threshold():
+    parameters = {"threshold": 0.3, "offset": -0.02, "np": 1.8, "droop": 700.0, "error": 2e-3, "rfb": 1e8}
+    values = detector_fit.model_card_values(parameters, 27)
+    assert "threshold" not in values and "offset" not in values
+    assert values["rfb"] == 1e8
+    drop = detector_fit.valley_drop(0.28, 1.8, 700.0, UT)
+    assert values["trip"] == pytest.approx(2e-3 + drop, abs=1e-6)
+    higher = detector_fit.model_card_values(dict(parameters, offset=0.02), 27)
+    assert higher["trip"] > values["trip"] + 0.02
 
 
 # ----------------------------------------------------------------------------
