@@ -227,9 +227,16 @@ of each one. After its reset is released it ignores the first interval, while
 the detector settles, and holds code 15 until an interval ends with AMP_OK
 high. It then lowers the code one step per interval while AMP_OK is high. At
 the first interval that ends with AMP_OK low it raises the code one step per
-interval until an interval ends with AMP_OK high, and holds that code. At the
-floor code 3 it holds without a climb. Once it holds, it switches the detector
-off and asserts SETTLED.
+interval until an interval ends with AMP_OK high, and holds that code. A
+descent reaches the floor code 3 while the amplitude is still falling, so the
+floor is held only after high readings that span about 3 s, which is 12
+intervals at the 250 ms wait and 3 at the others. A low reading at the floor
+starts the climb. Once it holds, it switches the detector off and asserts
+SETTLED.
+
+The detector compares the valley of XI with a mean reference that follows
+the XI mean within about 2 ms at every corner, so each decision rests on the
+amplitude that the crystal has at the end of the interval.
 
 The wait interval is set by wait_select as the following table gives. Only
 the longest interval, about twice the crystal's amplitude time constant of
@@ -290,7 +297,9 @@ alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid
 for the 8-, 4- and 2-unit weights with the single unit at the centre and a
 dummy at each end, with the switches and gate drivers to the right. C1 sits
 on the diagonal of a three-by-three array of equal MIM units and C2 on the
-other six places, inside a ring of dummy units.
+other six places, inside a ring of dummy units. XI and XO run in channels
+between the units, so neither crosses a plate of the other, and each top
+plate is contacted through a short via3 strap.
 
 .. image:: xo_pierce_layout.png
 
@@ -324,11 +333,8 @@ calibration runs at every corner.
 The crossings of the supply, temperature and passive ranges that the corners
 do not pair were run once outside continuous integration, with the shortest
 bench of each block and 5 mismatch samples, and are a separate record
-(javel-quartz crossings of the ranges, sections 2 and 3). One case misses
-there. At fast devices with high resistors and capacitors, 1.98 V and 70 °C, the
-negative resistance at code 15 falls below its row, and the case stands on
-the sign-off's pending list. The clock, ripple and search runs were not run at
-the crossings.
+(javel-quartz crossings of the ranges, sections 2 and 3). Every row is met
+there. The clock, ripple and search runs were not run at the crossings.
 
 The search is timed at the kit's slow and fast Liberty views, which stop at
 1.95 V, short of the 1.98 V of the specification. Its wire parasitics come

@@ -446,9 +446,11 @@ a row says otherwise.
        the threshold. At ss with the offset at +3 sigma the held code 5
        keeps 288 mV against a threshold of 293 mV.
      - Costs amplitude margin
-     - None needed. The model carries the time constant, and the held
-       amplitude stays inside 200 mV to 500 mV with 80 mV to spare.
-     - amplitude at every corner with the offset at plus and minus 3 sigma.
+     - This finding first called it a cost of margin that needed no fix,
+       which was wrong. The held code's amplitude lay under the detector's
+       own threshold in 4 of 6 corner and offset cases (S2 in section 6).
+       The fast mean reference (S1) and the floor rule (V4) repair it.
+     - held_margin at every corner and both offsets, section 6.
    * - M5
      - Each clock edge into the co-simulated search is a breakpoint of the
        analog solver, so the search's clock costs 40 % of a model run, and
@@ -502,7 +504,151 @@ short (M1).
      - 373.6
      - 396
 
-6 Runs
+6 Second revision
+=================
+
+The signed-off design was reviewed again (S1 to S8), and so was the plan of
+its second revision (V1 to V5). The table below gives each finding with its
+fix and the run or test that covers it. Figures come from the run named in
+section 7. Three findings belong to the fast search mode and the IP's total
+power, which this revision does not build, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The mean reference followed the XI mean with a time constant of
+       1.27 s at tt, 2.3 s at ss and 0.14 s at ff, while the search decides
+       every 250 ms or 1 s, so the held code depended on the run's history
+       and on the simulator's options.
+     - Breaks the search's meaning
+     - Two transconductor followers in series replace the pseudo-resistor.
+       The first, a 1/4 PMOS pair on a 1.4 nA tail with a stacked NMOS
+       mirror, slews CA (2 pF) as a tanh of XI less its own node, so it
+       does not rectify the swing. The second filters its ripple onto CM.
+       Both are biased from DBIAS.
+     - detector_mean_tau at 500 mV of swing (1.25 ms at tt, 1.94 ms at
+       ss, 0.77 ms at ff, at most 25 ms), detector_mean_ripple (at most
+       0.17 mV peak to peak) and detector_mean_error_200mv and _500mv (at
+       most 2.1 mV). The start-up at ss holds code 5 at 4.08 s after 16
+       intervals both in CI and with ``make startup CORNER=ss``.
+   * - S2
+     - The held code's amplitude lay under the detector's own threshold at
+       the same offset in 4 of 6 cases, by up to 9.8 mV at tt.
+     - The search holds a code its detector rejects
+     - Follows from S1 and V4. The model's comparator averages the mean
+       less the valley over 0.5 ms and trips at that average's value at the
+       threshold, with the mean's error in it, so the model's own threshold
+       is the circuit's.
+     - held_margin, at least 0 mV at every corner and both offsets:
+       9.3 mV at ff, 27.5 mV at ss and 33.9 mV at tt at the worst offset.
+   * - S3
+     - The logic bench drives the search from amplitudes typed in from one
+       tt run, not from the model.
+     - The bench checks a copy of old figures
+     - Not built in this revision. It comes with the fast search mode.
+     - Not covered.
+   * - S4
+     - Magic counted 60.7 fF per load unit from the metal4 over the whole
+       top plate, and the units had been shrunk to meet that figure, so the
+       real C1 and C2 were about 4 % low.
+     - Frequency pulled by about +6 ppm
+     - Each top plate is contacted through one column of via3 under a
+       0.33 um metal4 strap cut back to 4 um, and the units are 30 x
+       24.82 um, sized for the kit's area and perimeter value.
+     - unit_error on the single drawn unit (xo_loadcap_unit): 0.02 %,
+       0.09 % and 0.26 % at tt, ss and ff, at most 0.5 %.
+   * - S5
+     - Metal5 tracks of each pin crossed the other pin's top plates and
+       added 47.8 fF from XI to XO.
+     - Costs 2 % of the negative resistance
+     - XI and XO run in channels between the units, and neither crosses a
+       plate of the other.
+     - xi_xo_coupling in xo_loadcap's own sign-off: 0 fF extracted, at
+       most 5 fF.
+   * - S6
+     - Code 15 read 497.7 kOhm at ff devices with high passives, 1.98 V and
+       70 C, and 453.2 kOhm in the worst of 30 samples.
+     - A crossing case missed
+     - The DAC unit's source device is 2.3 um long instead of 3 um, which
+       raises every code's current by 24 %. The reference is unchanged.
+     - The crossings record: 600.4 kOhm nominal and 548.5 kOhm in the
+       worst of 30 samples against the repaired load array. The floor
+       code reads 110.0 kOhm in the worst sample there.
+   * - S7
+     - The power row counts the analog blocks alone, and the logic's clock
+       runs on after SETTLED.
+     - Power understated by up to 37 %
+     - Not built in this revision. It comes with the gated clock and the
+       IP's total power.
+     - Not covered.
+   * - S8
+     - The documents said 14 intervals where the ss record has 16.
+     - A document says more than was run
+     - startup counts the intervals from DET_EN's rise to SETTLED in its
+       record and prints them.
+     - startup at ss prints intervals = 16.
+   * - V1
+     - The successive-approximation mode can hold a code under the
+       threshold and miss its settle time.
+     - Breaks the held margin of that mode
+     - Not built in this revision. The mode is not in the logic yet.
+     - Not covered.
+   * - V2
+     - A mean element that conducts exponentially one way rectifies the
+       swing, and a mean clocked at both edges moves with the duty cycle.
+     - Breaks the detector
+     - The first follower's output is a tanh of XI less its node, odd in
+       the swing, and the mean is not clocked. Its mirror is stacked four
+       high so that the pull-up and pull-down currents match within 0.01 %
+       across the XI mean.
+     - detector_mean_error_200mv and _500mv at every corner, and the
+       threshold rows.
+   * - V3
+     - With the units sized for the kit's value and Magic's extra kept, the
+       crossing case would read about 490 kOhm worst of 30.
+     - A binding row blocked
+     - The strap of S4, and the DAC length chosen against the extracted,
+       repaired array.
+     - unit_error, rneg_max_code at every corner, and the crossings record
+       (S6).
+   * - V4
+     - At the 1 s wait a descent that reaches the floor reads a falling
+       amplitude and holds the floor under the threshold.
+     - Breaks the held margin
+     - The floor is held only after high readings spanning about 3 s, 12
+       at the 250 ms wait and 3 at the others. A low reading there starts
+       the climb.
+     - The logic bench's cases "floor reached on a falling amplitude" and
+       "floor held after 3 s of high readings", the RTL testbench, and
+       held_margin.
+   * - V5
+     - The revision's power and CPU budgets did not close.
+     - Budgets
+     - The CPU share of every bench is measured on a clean clone and given
+       in the README. The clock bench's duty-only runs take a 16-period
+       window from 1.2 ms, which reads within 0.09 points of the 40-period
+       window from 1.5 ms and saves 30 % of each. The power table is not
+       built in this revision.
+     - The README's CPU table.
+   * - D4
+     - The detector's threshold read on a rising ramp lay 5 mV to 20 mV
+       above the level that holds AMP_OK high in a steady swing, since the
+       comparator lags the ramp.
+     - Overstates the threshold
+     - The nominal threshold is the mean of the crossings of a ramp up to
+       500 mV and back down at the same rate. The mismatch set keeps the
+       rising ramp, whose lag barely differs between samples.
+     - detector_level_above and detector_level_below: AMP_OK is high 5 mV
+       above that threshold and low 5 mV below it at every corner.
+
+7 Runs
 ======
 
 The figures of section 5 come from the ``.ci/run`` of commit 31beaca on a

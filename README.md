@@ -1,10 +1,10 @@
 # javel-quartz
 
-javel-quartz is a 32.768 kHz Pierce crystal-oscillator IP for the sleep timer of a low-energy radio, on SKY130 with 1.8 V devices. It runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The core starts at full transconductance, and a search in the logic then lowers the core current one code at a time while the amplitude detector still reads the crystal amplitude as good. The clock is squared from the difference of the two crystal pins, so supply ripple moves both inputs together and barely moves the crossing.
+javel-quartz is a 32.768 kHz Pierce crystal-oscillator IP for the sleep timer of a low-energy radio, on SKY130 with 1.8 V devices. It runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The core starts at full transconductance, and a search in the logic then lowers the core current one code at a time while the amplitude detector still reads the crystal amplitude as good. The detector's mean reference follows the XI mean within about 2 ms, so each decision rests on the amplitude that the crystal has at the end of the interval. The clock is squared from the difference of the two crystal pins, so supply ripple moves both inputs together and barely moves the crossing.
 
 ## 1 Design
 
-The block diagram below shows the signal flow. The leaf cells are xschem schematics under `cells/`, the levels above them are hand-written SPICE under `spice/`, and the search is SystemVerilog under `rtl/`. The core (xo_pierce, xo_dac and xo_loadcap) is drawn by one short Magic Tcl script per cell under `layout/`, and the sign-off simulates its extracted layout.
+The block diagram below shows the signal flow. The leaf cells are xschem schematics under `cells/`, the levels above them are hand-written SPICE under `spice/`, and the search is SystemVerilog under `rtl/`. The core (xo_pierce, xo_dac and xo_loadcap) is drawn by one short Magic Tcl script per cell under `layout/`, and the sign-off simulates its extracted layout. A single load unit, xo_loadcap_unit, is drawn like the array's units to hold their extraction to the kit's capacitance value.
 
 ```
                  +------------+ PBIAS  +----------------+ IOUT
@@ -30,14 +30,15 @@ The cells are listed in the following table.
 | Cell | View | Function |
 |---|---|---|
 | xo_bias | xschem | Beta-multiplier reference with a res_high_po resistor, a start-up that injects only until the wake detector reads awake, and the AWAKE flag |
-| xo_dac | xschem, Magic | 4-bit binary-weighted self-cascoded PMOS current DAC, 156 nA at code 15 at tt, units in one common-centroid array |
+| xo_dac | xschem, Magic | 4-bit binary-weighted self-cascoded PMOS current DAC, 194 nA at code 15 at tt with 1/2.3 µm source devices, units in one common-centroid array |
 | xo_pierce | xschem, Magic | NMOS M0 with a MOS feedback resistor held high by a biased pair, its gate coupled to both pins |
-| xo_loadcap | xschem, Magic | C1 on XI and C2 on XO from one array of equal cap_mim_m3_1 units with dummies around it, C2 about twice C1 |
-| xo_detector | xschem | PMOS source-follower valley detector against the mean of XI, five-transistor comparator |
+| xo_loadcap | xschem, Magic | C1 on XI and C2 on XO from one array of equal cap_mim_m3_1 units sized for the kit's value, with dummies around it, C2 about twice C1, each pin routed over its own units only |
+| xo_loadcap_unit | xschem, Magic | One load unit drawn as in the array, whose extraction is held to the kit's area and perimeter value |
+| xo_detector | xschem | PMOS source-follower valley detector against a mean reference of two transconductor followers, five-transistor comparator |
 | xo_squarer | xschem | Self-biased differential squaring amplifier with PMOS inputs, XI against XO, rail-to-rail CLK |
 | xo_core, xo_analog | SPICE | Core with DAC and load capacitors, and the whole analog top with the reset gate |
-| xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3, placed and routed on sky130hd by the stock flow |
-| xo_core_model | Verilog-A | Model of M0 with the DAC current of each code, the feedback pair and the pin capacitances, and of the detector's valley follower, mean reference and comparator, fitted at each corner to block simulations |
+| xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3 held only after about 3 s of high readings, placed and routed on sky130hd by the stock flow |
+| xo_core_model | Verilog-A | Model of M0 with the DAC current of each code, the feedback pair and the pin capacitances, and of the detector's valley follower, two-stage mean reference and averaging comparator, fitted at each corner to block simulations |
 
 The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it (`quartz/model.py`, `calibrate.py`, `power.py`, `startup.py`) first simulate the blocks at their own corner on the sign-off's netlists: the core's pin levels, DAC currents and pin admittances for each code, M0 with its gate and drain tied, the core under the crystal's drive current at code 6, and the detector's valley, mean and threshold. They then run the crystal, the model and the SystemVerilog search through d_cosim and Verilator with trapezoidal integration at about 50 points per cycle.
 
@@ -140,14 +141,14 @@ The user commands are listed in the following table.
 | `make layout` | GDS of the drawn cells under `build/layout/` and their pictures under `doc/` |
 | `make extracted` | Extracted netlists of the drawn cells under `build/extracted/`, which the user commands simulate |
 | `make model CORNER=tt` | Verilog-A model fitted to the core's block simulations, its negative resistance beside the transistors' for codes 4 to 15, and the error |
-| `make startup CORNER=ss` | Model start-up from a 1 mV kick with the search at the 250 ms wait, and its record as `build/make/startup/ss/startup.png` |
+| `make startup CORNER=ss` | Model start-up from a 1 mV kick with the search at the 250 ms wait, its interval count, and its record as `build/make/startup/ss/startup.png` |
 | `make logic` | Self-checking bench of the search around an amplitude model, and the Icarus reset test |
 | `make flow` | Stock OpenROAD flow of the search on sky130hd, with its slack, violations, area and power |
 | `make datasheet RUN=build/signoff/xo LABEL="..."` | Tables and plots of `doc/datasheet.rst` from one sign-off run |
 | `make crossings JOBS=4` | The blocks' shortest benches at the crossings of the ranges, with their table in `build/crossings/` |
 | `make test` | pytest on the measurements and the search logic |
 
-A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands run ngspice with its own defaults, while signoff runs it with an init of its own (HSPICE-compatible parameters among them), so a figure can differ slightly between the two. One detector mismatch sample at tt read its threshold 2.4 mV apart. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
+A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands write the kit's ngspice start-up file (its BSIM compatibility mode, and one thread) beside each run, as signoff does, so their figures are the sign-off's. `make startup CORNER=ss` and the sign-off's startup bench both held code 5 after 16 intervals, with SETTLED at 4.077 s, on commit d5329c1. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
 
 ## 5 Continuous integration
 
