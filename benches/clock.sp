@@ -18,6 +18,11 @@
 * 16-period window from 1.2 ms reads within 0.09 points of a 40-period one
 * from 1.5 ms (samples 1 and 3 at tt), which in turn reads within 0.03 points
 * of one from 2 ms, and it takes 30 % off each sample's run.
+* Mismatch samples, which run at tt alone, skip the first run and start
+* from the pin means that it finds at tt (0.2217 V and 0.1999 V). A sample's
+* own means lie within 3 mV of those, and samples 1 to 3 read their duty
+* cycle within 0.01 points of the two-run figure with a quarter less time.
+* A change of the core that moves the typical means must update them.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -95,15 +100,21 @@ rduty     duty  0     1meg
 set num_threads=1
 
 * first run: pin means only, so coarse steps and tolerance serve
-save xi xo
-option reltol=1e-3
-tran 400n 2.5m 0 400n
-meas tran xi_mean avg v(xi) from=2.256m to=2.5m
-meas tran xo_mean avg v(xo) from=2.256m to=2.5m
+let sample = @vmismatch[dc]
+if sample lt 0.5
+  save xi xo
+  option reltol=1e-3
+  tran 400n 2.5m 0 400n
+  meas tran xi_mean avg v(xi) from=2.256m to=2.5m
+  meas tran xo_mean avg v(xo) from=2.256m to=2.5m
+  alterparam xi_start=$&xi_mean
+  alterparam xo_start=$&xo_mean
+else
+  alterparam xi_start=0.2217
+  alterparam xo_start=0.1999
+end
 
 * second run from those means
-alterparam xi_start=$&xi_mean
-alterparam xo_start=$&xo_mean
 reset
 destroy all
 save clk_b xi xo
