@@ -12,8 +12,9 @@ a second reading of the plan (R12 to R14). Each was fixed in the plan before
 the circuit was drawn, and no requirement was eased. The whole circuit at
 typical was then reviewed in the same way, with short runs of its own (L1 to
 L5), and the fixes of that review and of the drawn core are in section 3.
-Where the part that covers a fault is not built yet, its row says so, and the
-part stands on the sign-off's pending list.
+Where the part that covers a fault is not built yet, its row says so. The
+review of the signed-off design and of the plan of its second revision is in
+section 6.
 
 2 Findings
 ==========
@@ -536,7 +537,7 @@ power, which this revision does not build, and their rows say so.
      - detector_mean_tau at 500 mV of swing (1.25 ms at tt, 1.94 ms at
        ss, 0.77 ms at ff, at most 25 ms), detector_mean_ripple (at most
        0.17 mV peak to peak) and detector_mean_error_200mv and _500mv (at
-       most 2.1 mV). The start-up at ss holds code 5 at 4.08 s after 16
+       most 2.2 mV). The start-up at ss holds code 5 at 4.08 s after 16
        intervals both in CI and with ``make startup CORNER=ss``.
    * - S2
      - The held code's amplitude lay under the detector's own threshold at
@@ -656,3 +657,12 @@ clean clone, which ended in SIGNOFF PASS for the IP and for each drawn cell.
 The mean reference's time constants and the 100 ms check of L4 come from
 short design runs of the detector at each corner on the same netlists,
 outside CI.
+
+The figures of section 6 come from the ``.ci/run`` of commit 5e0fbd4 on a
+clean clone, which ended in SIGNOFF PASS for the IP and for each drawn cell.
+The crossing figures of S6 come from ``signoff sim`` of zin at
+that crossing with 30 samples on commit 1f4b7b0 and from ``make crossings``
+on commit d5329c1. The start-up of S1 was also run as ``make startup
+CORNER=ss`` on commit d5329c1. The ramp lag of D4 comes from design runs of
+the detector at tt, ss and ff with steady swings 5 mV to 25 mV under the
+rising ramp's figure, outside CI.

@@ -405,18 +405,23 @@ def calibration_text(results, values, label):
     rows = []
     for name, result in results.items():
         high, low = result["sides"]["high"], result["sides"]["low"]
+        spread = SIGMAS * result["sigma_mv"]
         rows.append([name, number(result["threshold_mv"], 4), number(result["sigma_mv"], 3),
                      f"{low['code']}, {number(low['amplitude_mv'], 4)} mV",
+                     number(low["amplitude_mv"] - result["threshold_mv"] + spread, 3),
                      f"{high['code']}, {number(high['amplitude_mv'], 4)} mV",
+                     number(high["amplitude_mv"] - result["threshold_mv"] - spread, 3),
                      f"{max(low['settled_s'], high['settled_s']):.1f}",
                      number(rneg[name], 4) if name in rneg else "not measured"])
     header = ["Corner", "Threshold (mV)", "Sigma (mV)", "Held code and amplitude, −3σ",
-              "Held code and amplitude, +3σ", "SETTLED (s)", "Rneg at the lower code (kΩ)"]
+              "Held margin, −3σ (mV)", "Held code and amplitude, +3σ", "Held margin, +3σ (mV)",
+              "SETTLED (s)", "Rneg at the lower code (kΩ)"]
     return "\n".join([
         f"The table below gives the calibration at each corner from {label}. The threshold and "
         "its sigma come from the detector's transistors and its mismatch set, the held code, "
         "its amplitude and the time at which SETTLED rises come from the model, and the "
-        "negative resistance at the lower of the two held codes comes from the extracted core.",
+        "negative resistance at the lower of the two held codes comes from the extracted core. "
+        "The held margin is the held amplitude less the threshold at the same offset.",
         "",
         list_table(header, rows),
     ])

@@ -44,74 +44,88 @@ The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 31beaca on a clean clone, which ended in SIGNOFF PASS for every configuration. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude comes from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 5e0fbd4 on a clean clone, which ended in SIGNOFF PASS for every configuration. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude and the held margin come from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Negative resistance at code 15 (extracted core) | at least 500 | 587.14 | kOhm | ss | 587.14 | 739.63 | met | extracted core |
-| Negative resistance at the calibrated code (extracted core) | at least 150 | 204.01 | kOhm | tt | 204.01 | 302.92 | met | extracted core |
-| Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.42404 | ppm | tt | -0.42404 | -0.40804 | met | extracted core |
-| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 281.69 | mV | tt | 281.69 | 373.55 | met | model |
-| Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.0123 | % | tt | 2.0123 | 2.0123 | met | model against extracted core |
-| Supply power, steady state at the calibrated code | at most 1.2 | 0.25306 | uW | tt | 0.25306 | 0.25306 | met | extracted core, other blocks schematic |
-| Output duty cycle | at least 40, at most 60 | 53.668 | % | ff | 52.945 | 53.668 | met | extracted core, other blocks schematic |
-| Output duty cycle under mismatch | at least 40, at most 60 | 56.03 | % | tt sample 17 | 51.412 | 56.03 | met | extracted core, other blocks schematic |
-| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.843 | ns | ff | 5.7014 | 17.843 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -22.92 | ppm | tt | -22.92 | -22.92 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -49.599 | ppm | ss | -49.599 | -23.247 | met | extracted core, other blocks schematic |
+| Negative resistance at code 15 (extracted core) | at least 500 | 681.99 | kOhm | ss | 681.99 | 847.62 | met | extracted core |
+| Negative resistance at the calibrated code (extracted core) | at least 150 | 208.49 | kOhm | ss | 208.49 | 307.05 | met | extracted core |
+| Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.67007 | ppm | tt | -0.67007 | -0.62006 | met | extracted core |
+| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 280.46 | mV | ss | 280.46 | 389.81 | met | model |
+| Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.0717 | % | tt | 2.0717 | 2.0717 | met | model against extracted core |
+| Supply power, steady state at the calibrated code | at most 1.2 | 0.25262 | uW | tt | 0.25262 | 0.25262 | met | extracted core, other blocks schematic |
+| Output duty cycle | at least 40, at most 60 | 53.221 | % | ff | 52.8 | 53.221 | met | extracted core, other blocks schematic |
+| Output duty cycle under mismatch | at least 40, at most 60 | 54.557 | % | tt sample 27 | 51.139 | 54.557 | met | extracted core, other blocks schematic |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.792 | ns | ff | 5.6083 | 17.792 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -23.616 | ppm | tt | -23.616 | -23.616 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -43.633 | ppm | ss | -43.633 | -20.029 | met | extracted core, other blocks schematic |
 | Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met | schematic |
 | Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met | schematic |
 | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met | schematic |
 | Squaring amplifier toggling after supply ramp | at most 1000 | 23.218 | us | ss | 22.651 | 23.218 | met | schematic |
 | Self-checking bench of the search around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL around the model |
 | Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.4336 | ns | tt | 5.4336 | 5.4336 | met | routed search |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.092971 | ns | tt | 0.092971 | 0.092971 | met | routed search |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.6376 | ns | tt | 5.6376 | 5.6376 | met | routed search |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1359 | ns | tt | 0.1359 | 0.1359 | met | routed search |
 | Routing and design-rule violations after the flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed search |
-| Valid clock after a 1 mV kick (model) | at most 400 | 34.987 | ms | ss | 34.987 | 34.987 | met (stretch) | model |
-| Settled code after a 1 mV kick (model) | at most 4 | 4.0869 | s | ss | 4.0869 | 4.0869 | missed (stretch) | model |
-| Supply power, steady state at the calibrated code | at most 0.6 | 0.25306 | uW | tt | 0.25306 | 0.25306 | met (stretch) | extracted core, other blocks schematic |
-| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.763 | % | ff amplitude=0.2 duty_only=1 | 53.087 | 53.763 | met | extracted core, other blocks schematic |
-| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.575 | ns | ff amplitude=0.2 | 4.6386 | 12.575 | met | extracted core, other blocks schematic |
-| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 26.512 | mV | ff | 18.454 | 26.512 | met | extracted core, other blocks schematic |
+| Valid clock after a 1 mV kick (model) | at most 400 | 4.9761 | ms | ss | 4.9761 | 4.9761 | met (stretch) | model |
+| Settled code after a 1 mV kick (model) | at most 4 | 4.0772 | s | ss | 4.0772 | 4.0772 | missed (stretch) | model |
+| Supply power, steady state at the calibrated code | at most 0.6 | 0.25262 | uW | tt | 0.25262 | 0.25262 | met (stretch) | extracted core, other blocks schematic |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.343 | % | tt amplitude=0.2 duty_only=1 | 52.867 | 53.343 | met | extracted core, other blocks schematic |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.079 | ns | ff amplitude=0.2 | 4.8667 | 12.079 | met | extracted core, other blocks schematic |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 23.492 | mV | ff | 17.341 | 23.492 | met | extracted core, other blocks schematic |
 | AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
 | AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
 | Mismatch samples, of 30, with AMP_OK high at zero XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
 | Mismatch samples, of 30, with AMP_OK low at 500 mV XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 354.28 | mV | ff | 278.13 | 354.28 | met | schematic |
-| Detector threshold, sigma over 30 mismatch samples | at most 10 | 5.5753 | mV | ff | 5.033 | 5.5753 | met | schematic |
-| Negative resistance at the floor code 3 | at least 75 | 129.08 | kOhm | ss | 129.08 | 180.27 | met | extracted core |
-| Negative resistance at the floor code 3 under mismatch | at least 75 | 127.65 | kOhm | tt full_sweep=0 sample 14 | 127.65 | 170.91 | met | extracted core |
-| Negative resistance at code 15 under mismatch | at least 500 | 618.04 | kOhm | tt full_sweep=0 sample 14 | 618.04 | 697.15 | met | extracted core |
-| Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.26711 |  | tt sample 4 | 0.26711 | 0.9752 | met | extracted DAC, schematic reference |
+| Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 355.81 | mV | ff | 272.88 | 355.81 | met | schematic |
+| Mean reference, 63 % time to a 50 mV step of the XI mean at 500 mV swing | at most 25 | 1.9432 | ms | ss | 0.77437 | 1.9432 | met | schematic |
+| Mean reference ripple, peak to peak, at 500 mV swing | at most 1 | 0.16675 | mV | ff | 0.071805 | 0.16675 | met | schematic |
+| Mean reference less the XI mean at 200 mV swing | at least -5, at most 5 | 2.1363 | mV | ss | 1.1985 | 2.1363 | met | schematic |
+| Mean reference less the XI mean at 500 mV swing | at least -5, at most 5 | 0.6352 | mV | tt | 0.12144 | 0.6352 | met | schematic |
+| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV above the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
+| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV below the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
+| AMP_OK at the end of a steady swing 5 mV above the threshold (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
+| AMP_OK at the end of a steady swing 5 mV below the threshold (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
+| Detector supply current while enabled, larger of zero and 500 mV swing | at most 30 | 26.822 | nA | ff | 17.656 | 26.822 | met | schematic |
+| Detector threshold, sigma over 30 mismatch samples | at most 10 | 8.4165 | mV | ff | 8.1107 | 8.4165 | met | schematic |
+| Negative resistance at the floor code 3 | at least 75 | 156.14 | kOhm | ss | 156.14 | 230.24 | met | extracted core |
+| Negative resistance at the floor code 3 under mismatch | at least 75 | 162.22 | kOhm | tt full_sweep=0 sample 3 | 162.22 | 212.64 | met | extracted core |
+| Negative resistance at code 15 under mismatch | at least 500 | 724.21 | kOhm | tt full_sweep=0 sample 14 | 724.21 | 805.92 | met | extracted core |
+| Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.55737 |  | tt sample 24 | 0.55737 | 0.94968 | met | extracted DAC, schematic reference |
+| Held amplitude above the threshold at the same offset, after calibration (model) | at least 0 | 9.3108 | mV | ff | 9.3108 | 40.887 | met | model |
 
-The stretch row of the settled code misses by 87 ms. The start-up uses the 250 ms wait, and the search needs 14 intervals from code 15, so it settles at 4.09 s at ss. Stretch rows gate nothing. The calibration at each corner gives the codes in the following table, from the same run.
+The stretch row of the settled code misses by 77 ms. The start-up uses the 250 ms wait and needs 16 intervals from the detector's enable (blank, start, 12 down to the floor, 2 up), so it settles at 4.077 s at ss and holds code 5. Stretch rows gate nothing. The valid clock reads 5.0 ms because the record's first 10 ms window already swings past the model squarer's hysteresis. The calibration at each corner gives the codes in the following table, from the same run. The held margin is the held amplitude less the threshold at the same offset.
 
-| Corner | Threshold | Sigma | Held code and amplitude, -3 sigma | Held code and amplitude, +3 sigma | Rneg at the lower code |
-|---|---|---|---|---|---|
-| tt | 307.3 mV | 5.25 mV | 4, 281.7 mV | 5, 318.5 mV | 204.0 kOhm |
-| ss | 278.1 mV | 5.03 mV | 5, 288.3 mV | 5, 287.8 mV | 216.4 kOhm |
-| ff | 354.3 mV | 5.58 mV | 5, 335.9 mV | 6, 373.6 mV | 302.9 kOhm |
+| Corner | Threshold | Sigma | Held code and amplitude, -3 sigma | Held margin | Held code and amplitude, +3 sigma | Held margin | Rneg at the lower code |
+|---|---|---|---|---|---|---|---|
+| tt | 304.5 mV | 8.22 mV | 4, 320.7 mV | 40.9 mV | 5, 363.0 mV | 33.9 mV | 251.8 kOhm |
+| ss | 272.9 mV | 8.11 mV | 4, 280.5 mV | 31.9 mV | 5, 324.7 mV | 27.5 mV | 208.5 kOhm |
+| ff | 355.2 mV | 8.42 mV | 4, 342.1 mV | 12.1 mV | 5, 389.8 mV | 9.3 mV | 307.0 kOhm |
 
-The power row is measured at code 5, which the model calibration at tt gives with the detector offset at zero. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
+The threshold is the mean of the crossings of a swing ramped up to 500 mV and back down, which lies within a few mV of the level that a steady swing sees (the rows on AMP_OK 5 mV either side of it), and its sigma comes from 30 rising ramps. The power row is measured at code 4, which the model calibration at tt gives with the detector offset at zero. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
 
 Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayout and Magic, LVS in Magic and netgen, and one row on the cell alone. The same CI run gave the figures below, all on the extracted layout.
 
 | Cell | Size | Row | Limit | Worst | Where |
 |---|---|---|---|---|---|
-| xo_pierce | 36.9 µm × 29.0 µm | M0 transconductance at the code-15 DAC current | at least 2.33 µS | 3.80 µS | ss |
-| xo_dac | 99.3 µm × 17.7 µm | DAC current change at code 15 from 1.62 V to 1.98 V | -2 % to 2 % | 0.164 % | ss |
-| xo_loadcap | 169.9 µm × 127.8 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 1.967 | ff |
+| xo_pierce | 36.9 µm × 29.0 µm | M0 transconductance at the code-15 DAC current | at least 2.33 µS | 4.60 µS | ss |
+| xo_dac | 88.1 µm × 17.7 µm | DAC current change at code 15 from 1.62 V to 1.98 V | -2 % to 2 % | 0.256 % | ss |
+| xo_loadcap | 173.9 µm × 144.9 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 2.010 | ff |
+| xo_loadcap | | Capacitance from XI to XO at 32.768 kHz | at most 5 fF | 0 fF | every corner |
+| xo_loadcap_unit | 37.9 µm × 31.2 µm | One unit's extracted capacitance against the kit's area and perimeter value | -0.5 % to 0.5 % | 0.257 % | ff |
 
-Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI (`make crossings`). The record is in `doc/crossings.rst`. One row is missed there: code 15 reads 497.7 kOhm at ff devices with high resistors and capacitors at 1.98 V and 70 °C, and 453.2 kOhm in the worst of 30 mismatch samples there. A reference resistor 11.6 % shorter holds that case (`doc/attempts/`), but it moves every bias current of the IP by 13 %, so it is not part of this revision and the case stands on the pending list.
+Magic extracts no capacitance at all from XI to XO, since its extraction ignores the MIM top-plate layer, so the small fringe between an XI track and the edge of a neighbouring C2 plate is not counted. The M0 transconductance rose from 3.80 µS with the DAC's larger current.
 
-The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there.
+Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
+
+The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, so SETTLED now rises two intervals later, at 15.7 ms.
 
 ![Start-up search at tt](doc/run_tt.png)
 
 ## 3 Layout
 
-The three drawn cells are shown below, as `make layout` draws them (`layout/picture.py` renders each GDS with the PDK's KLayout layer colours). M0's four fingers sit in one row with the feedback pair beside them, under the two alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid for the 8-, 4- and 2-unit weights with the single unit at the centre and a dummy at each end, with the switches and gate drivers to the right. C1 sits on the diagonal of a three-by-three array of equal MIM units and C2 on the other six places, inside a ring of dummy units.
+The three drawn cells are shown below, as `make layout` draws them (`layout/picture.py` renders each GDS with the PDK's KLayout layer colours). M0's four fingers sit in one row with the feedback pair beside them, under the two alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid for the 8-, 4- and 2-unit weights with the single unit at the centre and a dummy at each end, with the switches and gate drivers to the right. C1 sits on the diagonal of a three-by-three array of equal MIM units and C2 on the other six places, inside a ring of dummy units. XI and XO run on metal5 in the channels between the units, so neither crosses a plate of the other, and each top plate is contacted through one column of via3 under a metal4 strap cut back to 4 µm, which Magic extracts within 0.26 % of the kit's value.
 
 ![xo_pierce layout](doc/xo_pierce_layout.png)
 
@@ -148,30 +162,34 @@ The user commands are listed in the following table.
 | `make crossings JOBS=4` | The blocks' shortest benches at the crossings of the ranges, with their table in `build/crossings/` |
 | `make test` | pytest on the measurements and the search logic |
 
-A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands write the kit's ngspice start-up file (its BSIM compatibility mode, and one thread) beside each run, as signoff does, so their figures are the sign-off's. `make startup CORNER=ss` and the sign-off's startup bench both held code 5 after 16 intervals, with SETTLED at 4.077 s, on commit d5329c1. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
+A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands write the kit's ngspice start-up file (its BSIM compatibility mode, and one thread) beside each run, as signoff does, so their figures are the sign-off's. `make startup CORNER=ss` on commit d5329c1 and the sign-off's startup bench in the `.ci/run` of commit 5e0fbd4 both held code 5 after 16 intervals, with SETTLED at 4.077 s. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
 
 ## 5 Continuous integration
 
-`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac and xo_loadcap). It passes with an empty HOME.
+`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac, xo_loadcap and xo_loadcap_unit). It passes with an empty HOME.
 
-The `.ci/run` of commit 31beaca on a clean clone took 22.2 minutes of wall time and 146.0 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. A second clean-clone run, of commit e0aaa5a, which changes only two deck builders (to the same netlists) and documents, also ended in SIGNOFF PASS everywhere and took 23.3 minutes and 149.8 CPU-minutes, and a third, of commit 6403630 (one impedance sweep for the transistors and the model, the same decks), took 22.0 minutes and 145.3 CPU-minutes. The margin to 150 CPU-minutes is small. The following table gives each bench's share of that run. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum exceeds the CPU time.
+The `.ci/run` of commit 5e0fbd4 on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for every configuration. It took 31.4 minutes of wall time and 191.8 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. That is over the project's budget of 150 CPU-minutes, and it is set by this host. The `.ci/run` of the previous revision, commit cfab993, which took 145.3 CPU-minutes on the host that measured it, took 199.9 CPU-minutes and 30.3 minutes here, run on a clean clone right after. On one host this revision therefore costs 8 CPU-minutes less than the last, while it adds the detector's larger bench, its fault run, the held margin, the single-unit configuration and three more intervals in the search run. At 191.8 CPU-minutes a 2-core machine needs at least 96 minutes, within the 120-minute limit but with little to spare.
 
-| Bench | Runs | Longest run (min) | Sum of run times (min) |
-|---|---|---|---|
-| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 2.2 | 57.1 |
-| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 9.2 | 27.5 |
-| run | 3 | 9.2 | 27.1 |
-| ripple | 6 (3 corners, 3 at 200 mV) | 2.8 | 15.9 |
-| power | 1 (model calibration, then the transistors) | 10.3 | 10.3 |
-| startup | 1 | 2.9 | 2.9 |
-| zin | 33 (3 corners, 30 short mismatch samples) | 0.5 | 2.1 |
-| flow | 1 | 1.8 | 1.8 |
-| dac, model, detector, logic, squarer_start, reference_start, reference_loop | 44 | 0.6 | 2.1 |
-| planted faults | 3 | | 0.4 |
-| xo_pierce, xo_dac, xo_loadcap with DRC, LVS and extraction | 9 | under 0.1 | under 1 |
+The following table gives each bench's share of both runs. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum is near the CPU time but not equal to it.
 
-Three measures keep the run within 150 CPU-minutes. Each clock edge into the co-simulated search is a breakpoint of the analog solver and costs about 40 % of a model run, so model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3. Clock runs that judge the duty cycle alone (mismatch samples, and the 200 mV runs) take 100 ns steps with a window from 1.5 ms, within 0.08 points of the 50 ns figure. The detector's mismatch set in the calibration takes 2 us steps, within 0.02 mV of the threshold at 1 us. An earlier run of commit f053ecf without the last two took 155.2 CPU-minutes.
+| Bench | Runs | Longest run (min) | Sum of run times, 5e0fbd4 (min) | Sum of run times, cfab993 (min) |
+|---|---|---|---|---|
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 2.8 | 49.0 | 75.3 |
+| run | 3 | 15.7 | 46.8 | 38.8 |
+| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 14.6 | 41.6 | 38.1 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 4.2 | 23.8 | 21.0 |
+| power | 1 (model calibration, then the transistors) | 15.1 | 15.1 | 13.9 |
+| startup | 1 | 3.7 | 3.7 | 3.8 |
+| zin | 33 (3 corners, 30 short mismatch samples) | 0.5 | 2.6 | 2.4 |
+| flow | 1 | 2.1 | 2.1 | 2.2 |
+| detector | 3 | 0.5 | 1.4 | 0.3 |
+| dac, model, logic, squarer_start, reference_start, reference_loop | 41 | 0.5 | 2.6 | 2.5 |
+| planted faults | 4 | | 1.0 | 0.6 |
+
+The clock bench pays for the rest. Its duty-only runs (the 30 mismatch samples and the three 200 mV runs) read a 16-period window from 1.2 ms, within 0.09 points of the 40-period window from 1.5 ms, and the mismatch samples start from the pin means of the typical corner, which takes out their first run. The samples keep the core's own mismatch, and samples 1 to 3 read their duty cycle within 0.01 points of the two-run figure. Both cuts are documented in the deck. The run bench grew by 20 % per run, 13 % from the three floor readings and the rest from the detector's larger mean reference. One more cut was tried and not kept: 100 ns steps in the run bench up to the clock window, with a grid source forcing 50 ns steps in the window, took 22 % off the run but moved the frequency figure at tt from -31.8 ppm to -54.1 ppm.
+
+Earlier measures still hold. Model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3, and the detector's mismatch set takes 2 us steps, within 0.02 mV of the threshold at 1 us.
 
 ## 6 Documents
 
-The datasheet is `doc/datasheet.rst`, with its tables and plots under `doc/datasheet/` made by `make datasheet` from the CI run above. The design review with each finding, its fix and the run that covers it is in `doc/design_review.rst`, together with the amplitude each code holds at the three corners beside the detector threshold and the findings of the model and calibration. The record of the crossings of the ranges is in `doc/crossings.rst`, and the attempts at its one missed case are in `doc/attempts/`. Each design failure met on the way has a short note with its cause and fix under `doc/failures/`.
+The datasheet is `doc/datasheet.rst`, with its tables and plots under `doc/datasheet/` made by `make datasheet` from the CI run above. The design review with each finding, its fix and the run that covers it is in `doc/design_review.rst`, together with the amplitude each code holds at the three corners beside the detector threshold and the findings of the model and calibration. The record of the crossings of the ranges is in `doc/crossings.rst`, and the attempts at the case that it once missed are in `doc/attempts/`. Each design failure met on the way has a short note with its cause and fix under `doc/failures/`.
