@@ -168,7 +168,7 @@ A bad value stops a command with a one-line message and writes no file. Long com
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac, xo_loadcap and xo_loadcap_unit). It passes with an empty HOME.
 
-The `.ci/run` of commit 5e0fbd4 on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for every configuration. It took 31.4 minutes of wall time and 191.8 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. That is over the project's budget of 150 CPU-minutes, and it is set by this host. The `.ci/run` of the previous revision, commit cfab993, which took 145.3 CPU-minutes on the host that measured it, took 199.9 CPU-minutes and 30.3 minutes here, run on a clean clone right after. On one host this revision therefore costs 8 CPU-minutes less than the last, while it adds the detector's larger bench, its fault run, the held margin, the single-unit configuration and three more intervals in the search run. At 191.8 CPU-minutes a 2-core machine needs at least 96 minutes, within the 120-minute limit but with little to spare.
+The `.ci/run` of commit 5e0fbd4 on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for every configuration. It took 31.4 minutes of wall time and 191.8 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. A second clean-clone run, of commit 5d08aeb, which adds this README, the datasheet and the design review and one column of the datasheet's calibration table, gave the same specification table and SIGNOFF PASS everywhere in 32.7 minutes and 199.9 CPU-minutes. Both are over the project's budget of 150 CPU-minutes, and the budget is set by this host. The `.ci/run` of the previous revision, commit cfab993, which took 145.3 CPU-minutes on the host that measured it, took 199.9 CPU-minutes and 30.3 minutes here, run on a clean clone between the two. On one host this revision therefore costs about as much as the last, within the 8 CPU-minutes by which two runs of the same design differ, while it adds the detector's larger bench, its fault run, the held margin, the single-unit configuration and two more intervals in the search run. At 200 CPU-minutes a 2-core machine needs at least 100 minutes, within the 120-minute limit but with little to spare.
 
 The following table gives each bench's share of both runs. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum is near the CPU time but not equal to it.
 
