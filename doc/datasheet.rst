@@ -223,14 +223,16 @@ supply shift is set mostly by how much the DAC current moves with the supply.
 ====================================
 
 The search counts wait intervals of the crystal clock and decides at the end
-of each one. After its reset is released it ignores the first interval, while
-the detector settles, and holds code 15 until an interval ends with AMP_OK
-high. It then lowers the code one step per interval while AMP_OK is high. At
+of each one. After its reset is released it ignores the first interval, which
+lasts at least 128 cycles while the detector settles, and holds code 15 until
+an interval ends with AMP_OK high. It then lowers the code one step per interval while AMP_OK is high. At
 the first interval that ends with AMP_OK low it raises the code one step per
 interval until an interval ends with AMP_OK high, and holds that code. A
 descent reaches the floor code 3 while the amplitude is still falling, so the
-floor is held only after high readings that span about 3 s, which is 12
-intervals at the 250 ms wait and 3 at the others. A low reading at the floor
+floor is held only after several high readings there. At the 250 ms wait 12
+readings span 3 s, and at the 1 s wait 3 readings do. The 32-cycle and
+512-cycle waits also take 3 readings, which span about 3 ms and 47 ms. A low
+reading at the floor
 starts the climb. Once it holds, it switches the detector off and asserts
 SETTLED.
 

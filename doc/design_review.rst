@@ -623,9 +623,10 @@ power, which this revision does not build, and their rows say so.
      - At the 1 s wait a descent that reaches the floor reads a falling
        amplitude and holds the floor under the threshold.
      - Breaks the held margin
-     - The floor is held only after high readings spanning about 3 s, 12
-       at the 250 ms wait and 3 at the others. A low reading there starts
-       the climb.
+     - The floor is held only after high readings spanning 3 s at the
+       250 ms and 1 s waits, 12 and 3 readings. The 32-cycle and 512-cycle
+       waits take 3 readings, about 3 ms and 47 ms. A low reading there
+       starts the climb.
      - The logic bench's cases "floor reached on a falling amplitude" and
        "floor held after 3 s of high readings", the RTL testbench, and
        held_margin.

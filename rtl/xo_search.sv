@@ -19,9 +19,14 @@ module xo_search (
     localparam logic [3:0] CODE_MAX   = 4'd15;
     localparam logic [3:0] CODE_FLOOR = 4'd3;
 
-    // High readings at the floor before it is held, about 3 s at each wait
+    // High readings at the floor before it is held
     localparam logic [3:0] FLOOR_READS      = 4'd3;
     localparam logic [3:0] FLOOR_READS_SLOW = 4'd12;
+
+    // The detector's mean reference reads good for up to 2.7 ms after each
+    // enable, so BLANK lasts at least 128 cycles (3.9 ms). The first reading
+    // then comes 158 cycles (4.8 ms) after the enable at the shortest wait.
+    localparam logic [14:0] BLANK_MASK = 15'h007f;
 
     typedef enum logic [2:0] {
         BLANK   = 3'd0,
@@ -71,6 +76,7 @@ module xo_search (
     state_t      state;
     logic [14:0] count;
     logic [14:0] count_mask;
+    logic [14:0] interval_mask;
     logic        interval_end;
     logic        searching;
 
@@ -82,8 +88,9 @@ module xo_search (
             default: count_mask = 15'h7fff;
         endcase
 
-    assign searching    = !manual && state != HOLD;
-    assign interval_end = searching && &(count | ~count_mask);
+    assign interval_mask = state == BLANK ? count_mask | BLANK_MASK : count_mask;
+    assign searching     = !manual && state != HOLD;
+    assign interval_end  = searching && &(count | ~interval_mask);
 
     always_ff @(posedge clock or negedge reset_n_synced)
         if (!reset_n_synced)
@@ -108,8 +115,9 @@ module xo_search (
     assign code_down = search_code <= CODE_FLOOR ? CODE_FLOOR : search_code - 4'd1;
 
     // A descent reaches the floor while the amplitude is still falling, so
-    // the floor is held only once its high readings span about 3 s. The 250 ms
-    // wait needs 12 of them, the others 3.
+    // the floor is held only after several high readings there. At the 250 ms
+    // wait 12 readings span 3 s and at the 1 s wait 3 readings do. The 32- and
+    // 512-cycle waits, which serve tests, take 3 readings, about 3 ms and 47 ms.
     assign floor_reads_needed = wait_select == 2'd2 ? FLOOR_READS_SLOW : FLOOR_READS;
     assign floor_held         = floor_reads + 4'd1 >= floor_reads_needed;
 

@@ -18,6 +18,11 @@ module crystal_envelope (
     localparam real     THRESHOLD_MV  = 308.0;
     localparam real     STOP_MV       = 3.0;
 
+    // The detector reads good after each enable until its mean reference has
+    // settled, for up to the limit of its valid-time row.
+    localparam real     SETTLE_MS      = 3.8;
+    localparam longint  SETTLE_PERIODS = 125;
+
     real    threshold    = THRESHOLD_MV;
     real    amplitude_mv = 0.0;
     real    step;
@@ -26,6 +31,7 @@ module crystal_envelope (
     logic   stuck        = 1'b0;
     logic   stuck_value  = 1'b0;
     longint periods      = 0;
+    longint enabled      = 0;
     event   period_end;
 
     // ------------------------------------------------------------------------
@@ -111,6 +117,8 @@ module crystal_envelope (
                     stop();
                 above = amplitude_mv > threshold;
             end
+            if (detector_enable)
+                enabled++;
             periods++;
             -> period_end;
         end
@@ -120,7 +128,11 @@ module crystal_envelope (
     // Detector
     // ------------------------------------------------------------------------
 
+    always @(posedge detector_enable)
+        enabled = 0;
+
     // The detector's output is low while it is unbiased.
-    assign amplitude_ok = stuck ? stuck_value : detector_enable && above;
+    assign amplitude_ok = stuck ? stuck_value
+                                : detector_enable && (above || enabled < SETTLE_PERIODS);
 
 endmodule

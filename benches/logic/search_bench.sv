@@ -171,6 +171,19 @@ module search_bench;
         endcase
     endfunction
 
+    function automatic int blank_periods(input logic [1:0] select);
+        return interval_periods(select) > 128 ? interval_periods(select) : 128;
+    endfunction
+
+    // The first decision after an enable takes AMP_OK from two edges before
+    // it, which must lie 1 ms past the detector's valid time.
+    task automatic first_reading(input string label, output real reading_ms);
+        reading_ms = 1e3 * (code_edge - enable_edge - 2) / 32768.0;
+        if (!case_failed && reading_ms < crystal.SETTLE_MS + 1.0)
+            fail($sformatf("first reading %.3f ms after the enable %s, under the detector's %.1f ms and 1 ms",
+                           reading_ms, label, crystal.SETTLE_MS));
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequencing
     // ------------------------------------------------------------------------
@@ -256,6 +269,9 @@ module search_bench;
         longint crossing;
         longint release_period;
         int     length;
+        int     blank;
+        real    after_reset;
+        real    after_release;
 
         // Normal search from power-up with EN high and the reference asleep.
         // AWAKE starts unknown and falls, since the flops' asynchronous reset
@@ -344,7 +360,7 @@ module search_bench;
         crystal.stick_detector(1'b1);
         start_recording();
         release_reset();
-        wait_code(4'd14, 3 * 32);
+        wait_code(4'd14, blank_periods(2'd0) + 2 * 32);
         periods(16);
         crystal.stick_detector(1'b0);
         periods(3 * 32);
@@ -490,24 +506,35 @@ module search_bench;
         expect_outputs(4'd3, 1'b0, 1'b1, "settled");
         end_case($sformatf("codes %s after release, held at %0d", codes_seen, code));
 
-        // Interval lengths
+        // Interval lengths and the first reading after each enable, after
+        // reset and after a manual release
         for (int select = 0; select < 4; select++) begin
             length = interval_periods(2'(select));
+            blank  = blank_periods(2'(select));
             start_case($sformatf("wait_select %0d", select), 2'(select), 490.0);
             release_edge = edges;
             release_reset();
             periods(4);
             if (detector_enable !== 1'b1 || enable_edge - release_edge != 2)
                 fail("detector not enabled at the second edge after release");
-            wait_code(4'd14, 3 * length);
-            if (!case_failed && code_edge - enable_edge != 2 * length)
+            wait_code(4'd14, blank + 2 * length);
+            if (!case_failed && code_edge - enable_edge != blank + length)
                 fail($sformatf("first step %0d edges after the detector came on, expected %0d",
-                               code_edge - enable_edge, 2 * length));
+                               code_edge - enable_edge, blank + length));
+            first_reading("after reset", after_reset);
             wait_code(4'd13, 2 * length);
-            if (!case_failed && code_edge - enable_edge != 3 * length)
+            if (!case_failed && code_edge - enable_edge != blank + 2 * length)
                 fail($sformatf("second step %0d edges after the detector came on, expected %0d",
-                               code_edge - enable_edge, 3 * length));
-            end_case($sformatf("interval of %0d periods", length));
+                               code_edge - enable_edge, blank + 2 * length));
+            set_manual(4'd9);
+            periods(10);
+            manual = 1'b0;
+            settle_and_compare();
+            expect_outputs(4'd15, 1'b1, 1'b0, "manual released");
+            wait_code(4'd14, blank + 2 * length);
+            first_reading("after a manual release", after_release);
+            end_case($sformatf("interval of %0d periods, first reading %.3f ms after the enable after reset and %.3f ms after a manual release",
+                               length, after_reset, after_release));
         end
 
         $display("failures = %0d", failures);

@@ -41,7 +41,12 @@ module search_reference (
         endcase
     endfunction
 
-    // High readings at the floor that hold it, about 3 s at each wait
+    // The blank after each enable covers the detector's settling
+    function automatic int blank_edges(input logic [1:0] select);
+        return interval_edges(select) > 128 ? interval_edges(select) : 128;
+    endfunction
+
+    // High readings at the floor that hold it, 3 s at the 250 ms and 1 s waits
     function automatic int floor_reads_needed(input logic [1:0] select);
         return select == 2'd2 ? 12 : 3;
     endfunction
@@ -130,7 +135,8 @@ module search_reference (
                 floor_reads = 0;
             end else if (was_running) begin
                 elapsed = elapsed + 1;
-                if (elapsed == interval_edges(wait_select)) begin
+                if (elapsed == (phase == IGNORE ? blank_edges(wait_select)
+                                                : interval_edges(wait_select))) begin
                     elapsed = 0;
                     decide(good);
                 end

@@ -111,12 +111,19 @@ module search_tb;
         expect_outputs(4'd15, 1'b1, 1'b0, {label, ", armed"});
     endtask
 
-    // One wait interval with amplitude_ok set at its start. Nothing may change
-    // until its last edge.
-    task automatic interval(input logic       ok,
-                            input logic [3:0] code_expected,
-                            input logic       settled_expected,
-                            input string      label);
+    // The blank interval lasts at least 128 cycles, for the detector's
+    // settling after its enable.
+    function automatic int blank_length();
+        return interval_length() > 128 ? interval_length() : 128;
+    endfunction
+
+    // An interval of some length with amplitude_ok set at its start. Nothing
+    // may change until its last edge.
+    task automatic span(input int         length,
+                        input logic       ok,
+                        input logic [3:0] code_expected,
+                        input logic       settled_expected,
+                        input string      label);
         logic [3:0] code_before;
         logic       enable_before;
         logic       settled_before;
@@ -125,10 +132,21 @@ module search_tb;
         enable_before  = detector_enable;
         settled_before = settled;
         amplitude_ok   = ok;
-        cycles(interval_length() - 1);
+        cycles(length - 1);
         expect_outputs(code_before, enable_before, settled_before, {label, ", before the interval end"});
         cycles(1);
         expect_outputs(code_expected, !settled_expected, settled_expected, label);
+    endtask
+
+    task automatic interval(input logic       ok,
+                            input logic [3:0] code_expected,
+                            input logic       settled_expected,
+                            input string      label);
+        span(interval_length(), ok, code_expected, settled_expected, label);
+    endtask
+
+    task automatic blank(input logic ok, input string label);
+        span(blank_length(), ok, 4'd15, 1'b0, label);
     endtask
 
     task automatic descend(input logic [3:0] from, input logic [3:0] to, input string label);
@@ -149,7 +167,7 @@ module search_tb;
         #1;
         expect_outputs(4'd15, 1'b0, 1'b0, "power-up reset, before any clock");
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank interval ignores amplitude_ok"});
+        blank(1'b1, {label, ", blank interval ignores amplitude_ok"});
         for (int n = 0; n < 6; n++)
             interval(1'b0, 4'd15, 1'b0, $sformatf("%s, low interval %0d", label, n));
         descend(4'd15, 4'd13, label);
@@ -157,7 +175,7 @@ module search_tb;
         // Overshoot then climb
         label = "overshoot";
         start_search(label);
-        interval(1'b0, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b0, {label, ", blank"});
         descend(4'd15, 4'd11, label);
         interval(1'b0, 4'd12, 1'b0, {label, ", climb to 12"});
         interval(1'b0, 4'd13, 1'b0, {label, ", climb to 13"});
@@ -168,7 +186,7 @@ module search_tb;
         // Climb saturates at 15
         label = "climb at 15";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd14, label);
         interval(1'b0, 4'd15, 1'b0, {label, ", climb to 15"});
         interval(1'b0, 4'd15, 1'b0, {label, ", stays at 15"});
@@ -178,7 +196,7 @@ module search_tb;
         // amplitude_ok stuck high
         label = "stuck high";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd3, label);
         for (int n = 1; n < 3; n++)
             interval(1'b1, 4'd3, 1'b0, $sformatf("%s, floor reading %0d", label, n));
@@ -189,7 +207,7 @@ module search_tb;
         // A low reading at the floor starts the climb
         label = "low reading at the floor";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd3, label);
         interval(1'b1, 4'd3, 1'b0, {label, ", floor reading 1"});
         interval(1'b1, 4'd3, 1'b0, {label, ", floor reading 2"});
@@ -205,7 +223,7 @@ module search_tb;
         // Reset while running
         label = "reset mid-descent";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd12, label);
         cycles(5);
         #7000 reset_n = 1'b0;
@@ -216,12 +234,12 @@ module search_tb;
         reset_n = 1'b1;
         cycles(2);
         expect_outputs(4'd15, 1'b1, 1'b0, {label, ", armed again"});
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank again"});
+        blank(1'b1, {label, ", blank again"});
         interval(1'b1, 4'd14, 1'b0, {label, ", fresh descent"});
 
         label = "reset when settled";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd14, label);
         interval(1'b0, 4'd15, 1'b0, {label, ", climb"});
         interval(1'b1, 4'd15, 1'b1, {label, ", hold"});
@@ -250,7 +268,7 @@ module search_tb;
         // Manual released mid-search
         label = "manual mid-search";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd12, label);
         cycles(4);
         #2000 manual = 1'b1;
@@ -266,14 +284,14 @@ module search_tb;
         manual = 1'b0;
         #1;
         expect_outputs(4'd15, 1'b1, 1'b0, {label, ", released"});
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank after release"});
+        blank(1'b1, {label, ", blank after release"});
         interval(1'b1, 4'd14, 1'b0, {label, ", fresh descent"});
 
         // Twelve floor readings at the 250 ms wait
         wait_select = 2'd2;
         label = "floor at the 250 ms wait";
         start_search(label);
-        interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+        blank(1'b1, {label, ", blank"});
         descend(4'd15, 4'd3, label);
         for (int n = 1; n < 12; n++)
             interval(1'b1, 4'd3, 1'b0, $sformatf("%s, floor reading %0d", label, n));
@@ -281,11 +299,11 @@ module search_tb;
         wait_select = 2'd0;
 
         // Interval lengths
-        for (int select = 1; select < 4; select++) begin
+        for (int select = 0; select < 4; select++) begin
             wait_select = 2'(select);
             label = $sformatf("wait_select %0d", select);
             start_search(label);
-            interval(1'b1, 4'd15, 1'b0, {label, ", blank"});
+            blank(1'b1, {label, ", blank"});
             interval(1'b1, 4'd14, 1'b0, {label, ", first step"});
         end
 

@@ -37,7 +37,7 @@ The cells are listed in the following table.
 | xo_detector | xschem | PMOS source-follower valley detector against a mean reference of two transconductor followers, five-transistor comparator |
 | xo_squarer | xschem | Self-biased differential squaring amplifier with PMOS inputs, XI against XO, rail-to-rail CLK |
 | xo_core, xo_analog | SPICE | Core with DAC and load capacitors, and the whole analog top with the reset gate |
-| xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3 held only after about 3 s of high readings, placed and routed on sky130hd by the stock flow |
+| xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3 held only after 3 s of high readings at the 250 ms and 1 s waits, placed and routed on sky130hd by the stock flow |
 | xo_core_model | Verilog-A | Model of M0 with the DAC current of each code, the feedback pair and the pin capacitances, and of the detector's valley follower, two-stage mean reference and averaging comparator, fitted at each corner to block simulations |
 
 The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it (`quartz/model.py`, `calibrate.py`, `power.py`, `startup.py`) first simulate the blocks at their own corner on the sign-off's netlists: the core's pin levels, DAC currents and pin admittances for each code, M0 with its gate and drain tied, the core under the crystal's drive current at code 6, and the detector's valley, mean and threshold. They then run the crystal, the model and the SystemVerilog search through d_cosim and Verilator with trapezoidal integration at about 50 points per cycle.
