@@ -140,5 +140,29 @@ option reltol=1e-4
 save amp_b
 tran 1u 5m 0 1u
 wrdata detector_below.data amp_b
+
+* ----------------------------------------------------------------------------
+* AMP_OK after the enable, steady swing 10 mV under and over the threshold
+* ----------------------------------------------------------------------------
+* Each run starts from the operating point with DET_EN low, as after a long
+* time off, and DET_EN rises at 50 us. The search's first reading comes
+* 4.8 ms after the enable at the shortest wait, so 8 ms shows where AMP_OK
+* comes to rest.
+alterparam en_low = 0
+let under = $threshold - 0.010
+alterparam level = $&under
+reset
+option reltol=1e-4
+save amp_b det_en
+tran 1u 8m 0 1u
+wrdata detector_enable_below.data amp_b det_en
+
+let over = $threshold + 0.010
+alterparam level = $&over
+reset
+option reltol=1e-4
+save amp_b det_en
+tran 1u 8m 0 1u
+wrdata detector_enable_above.data amp_b det_en
 .endc
 .end

@@ -104,7 +104,7 @@ C {lab_pin.sym} 580 -290 0 0 {name=lMSNt lab=O1}
 C {lab_pin.sym} 540 -260 0 0 {name=lMSNg lab=DBIAS}
 C {lab_pin.sym} 580 -230 0 0 {name=lMSNb2 lab=VSS}
 C {lab_pin.sym} 580 -260 0 0 {name=lMSNk lab=VSS}
-T {AMP_OK = OUT and EN, as NOR(O1, ENB) of 0.42/1 devices. It is low whenever the detector is off or unbiased.} 900 -660 0 0 0.25 0.25 {}
+T {AMP_OK = OUT and EN, as NOR(O1, ENB) of 0.42/1 devices. It is low whenever the detector is off or unbiased. After EN rises it may read high until the mean reference has settled, 2.0 ms to 3.1 ms at the corners, and the detector's valid-time row holds this within 3.8 ms.} 900 -660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -560 0 0 {name=MAP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -590 0 0 {name=lMAP1t lab=VDD}
 C {lab_pin.sym} 940 -560 0 0 {name=lMAP1g lab=O1}

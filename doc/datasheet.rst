@@ -89,7 +89,8 @@ least significant bit of the code.
    * - AMP_OK
      - output
      - High while the XI amplitude is above the detector threshold, low
-       while the detector is off
+       while the detector is off. Valid within 3.8 ms after DET_EN rises, and
+       may read high before that
    * - CLK
      - output
      - Rail-to-rail clock squared from XI against XO

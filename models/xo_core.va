@@ -127,7 +127,9 @@ module xo_core_model (xi, xo, vdd, vss, code0, code1, code2, code3, en, ok);
                                   + ddt(V(stage, vss)));
         I(mean, vss)  <+ 1e-12 * ((V(mean, vss) - V(stage, vss) - error) / tau_lag + ddt(V(mean, vss)));
 
-        // comparator, low while the detector is disabled
+        // comparator, low while the detector is disabled. The model's mean
+        // follows XI while disabled too, so its AMP_OK is valid from the enable,
+        // where the circuit's is valid within 3.8 ms of it.
         I(compare, vss) <+ 1e-12 * ((V(compare, vss) - V(mean, vss) + V(valley, vss)) / tau_cmp
                                     + ddt(V(compare, vss)));
         enable = logic_level(V(en, vss), half, vlogic);

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quartz.waveform import F_NOMINAL, MeasurementError, read_columns
+from quartz.waveform import F_NOMINAL, MeasurementError, crossings, read_columns
 
 PERIOD = 1 / F_NOMINAL
 WINDOW = 32                   # crystal cycles in each window
@@ -80,6 +80,32 @@ def final_level(time, output, half):
 
 
 # ----------------------------------------------------------------------------
+# Valid time after the enable
+# ----------------------------------------------------------------------------
+def valid_time(time, output, enable, half, expected):
+    """Time from the enable's rise until the output comes to rest at the expected level.
+
+    An output that ends at the wrong level never became valid, so the figure
+    is the whole time after the enable.
+    """
+    rises = crossings(time, enable, half, rising=True)
+    if len(rises) != 1:
+        raise MeasurementError(f"the enable rises {len(rises)} times, expected once")
+    start = rises[0]
+    after = time >= start
+    high = output[after] > half
+    if high[-1] != bool(expected):
+        return time[-1] - start
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) == 0:
+        return 0.0
+    index = np.flatnonzero(after)[changes[-1] + 1]
+    settle = crossings(time[index - 1:index + 1], output[index - 1:index + 1], half,
+                       rising=bool(expected))
+    return (settle[0] if len(settle) else time[index]) - start
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 def main(arguments):
@@ -93,6 +119,10 @@ def main(arguments):
             time, output = read_columns(folder / f"detector_{side}.data", 2)
             result[f"ok_changes_{side}"] = level_changes(time, output, supply / 2)
             result[f"ok_level_{side}"] = final_level(time, output, supply / 2)
+        for side, expected in (("below", 0), ("above", 1)):
+            time, output, enable = read_columns(folder / f"detector_enable_{side}.data", 3)
+            result[f"valid_{side}_ms"] = 1e3 * valid_time(time, output, enable, supply / 2, expected)
+        result["valid_ms"] = max(result["valid_below_ms"], result["valid_above_ms"])
     except (ValueError, MeasurementError) as error:
         print(f"detector_bench: {error}", file=sys.stderr)
         return 1

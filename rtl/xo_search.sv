@@ -23,9 +23,10 @@ module xo_search (
     localparam logic [3:0] FLOOR_READS      = 4'd3;
     localparam logic [3:0] FLOOR_READS_SLOW = 4'd12;
 
-    // The detector's mean reference reads good for up to 2.7 ms after each
-    // enable, so BLANK lasts at least 128 cycles (3.9 ms). The first reading
-    // then comes 158 cycles (4.8 ms) after the enable at the shortest wait.
+    // The detector may read good for up to 3.8 ms after each enable, while
+    // its mean reference settles, so BLANK lasts at least 128 cycles (3.9 ms).
+    // The first reading then comes 158 cycles (4.8 ms) after the enable at the
+    // shortest wait.
     localparam logic [14:0] BLANK_MASK = 15'h007f;
 
     typedef enum logic [2:0] {

@@ -88,6 +88,45 @@ def test_final_level_reads_the_last_sample_either_way():
     assert detector_bench.final_level(time, 1.8 - rising, 0.9) == 0
 
 
+# ----------------------------------------------------------------------------
+# Valid time after the enable
+# ----------------------------------------------------------------------------
+def enable_run(pulses):
+    """DET_EN rising at 50 us and an output high over the given (start, stop) spans."""
+    time = np.arange(0, 8e-3, 1e-6)
+    enable = np.where(time < 50e-6, 0.0, 1.8)
+    output = np.zeros_like(time)
+    for start, stop in pulses:
+        output[(time >= start) & (time < stop)] = 1.8
+    return time, output, enable
+
+
+def test_valid_time_ends_at_the_last_wrong_level():
+    time, output, enable = enable_run([(0.2e-3, 2.45e-3)])
+    assert detector_bench.valid_time(time, output, enable, 0.9, 0) == pytest.approx(2.4e-3, abs=2e-6)
+
+
+def test_valid_time_of_an_output_that_rises_and_stays():
+    time, output, enable = enable_run([(0.15e-3, 1.0)])
+    assert detector_bench.valid_time(time, output, enable, 0.9, 1) == pytest.approx(0.1e-3, abs=2e-6)
+
+
+def test_an_output_that_ends_wrong_is_never_valid():
+    time, output, enable = enable_run([(0.2e-3, 1.0)])
+    assert detector_bench.valid_time(time, output, enable, 0.9, 0) == pytest.approx(time[-1] - 50e-6, abs=2e-6)
+
+
+def test_an_output_that_never_leaves_its_level_is_valid_at_once():
+    time, output, enable = enable_run([])
+    assert detector_bench.valid_time(time, output, enable, 0.9, 0) == 0.0
+
+
+def test_an_enable_that_does_not_rise_once_fails():
+    time, output, _ = enable_run([])
+    with pytest.raises(MeasurementError, match="rises 0 times"):
+        detector_bench.valid_time(time, output, np.zeros_like(time), 0.9, 0)
+
+
 def test_garbled_data_fails(tmp_path):
     path = tmp_path / "detector_mean.data"
     path.write_text("0 0.2 0.2\n1e-6 0.2\n")
