@@ -115,7 +115,16 @@ Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayou
 | xo_loadcap | | Capacitance from XI to XO at 32.768 kHz | at most 5 fF | 0 fF | every corner |
 | xo_loadcap_unit | 37.9 µm × 31.2 µm | One unit's extracted capacitance against the kit's area and perimeter value | -0.5 % to 0.5 % | 0.257 % | ff |
 
-Magic extracts no capacitance at all from XI to XO, since its extraction ignores the MIM top-plate layer, so the small fringe between an XI track and the edge of a neighbouring C2 plate is not counted. The M0 transconductance rose from 3.80 µS with the DAC's larger current.
+Magic extracts no capacitance at all from XI to XO, since its extraction does not count capacitance to the MIM top plate. The fringe between an XI track and the edge of a neighbouring C2 plate is therefore not counted. By hand it is about 2.9 fF, for the 100 µm of XI track that runs 1.0 µm to 1.2 µm from a C2 plate edge, at the 29 aF/µm that the kit's Magic tech file gives for a metal5 edge 1 µm from a metal3 plate. The M0 transconductance rose from 3.80 µS with the DAC's larger current.
+
+The planted fault `tests/faults/loadcap_xi_over_c2.patch` steps XI up from one channel to the next across the whole 24.82 µm length of C2 unit (3, 2), instead of in the column gap beside it. The patched array is still DRC and LVS clean. The coupling row cannot fail it, as the following table shows, so the fault stands open in `signoff/pending` with a reason that starts with 'tool:'. The hand estimate uses the kit's metal5-to-metal3 values from the Magic tech file, since the top plate lies just above the bottom plate. The crossing alone adds 0.78 fF of area and up to 2.69 fF of fringe at typical, and 3.1 fF and 4.1 fF in all at the low and high capacitance corners.
+
+| Layout | XI to XO extracted by Magic, every corner | XI to XO on silicon, hand estimate at typical |
+|---|---|---|
+| Drawn array | 0 fF | about 2.9 fF |
+| With loadcap_xi_over_c2 | 0.082 fF | about 5.5 fF |
+
+The 0.082 fF is Magic's coupling from the moved XI track to the XO metal 7.4 µm to 7.6 µm from it, inside Magic's 8 µm side halo. The own check `tests/test_loadcap_layout.py` draws the array with and without the patch and traces each pin's metal5 to its top plates in KLayout. It finds 39.7 µm² of XI metal5 over a C2 plate with the patch and no metal5 of either pin over the other pin's plates without it. The extracted figures come from `signoff run signoff/xo_loadcap.toml` on commit e97addc, which ended in SIGNOFF OPEN with only that fault open, and the overlap from `python3 -m pytest tests/test_loadcap_layout.py` on the same commit.
 
 Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
 
@@ -135,7 +144,7 @@ The three drawn cells are shown below, as `make layout` draws them (`layout/pict
 
 ## 4 Use
 
-The tools on PATH that the project needs are xschem, ngspice with d_cosim, Verilator, Icarus Verilog, Magic, OpenVAF, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures) and `signoff`, the project's sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list. The PDK is read from `$PDK_ROOT` (default /opt/pdk).
+The tools on PATH that the project needs are xschem, ngspice with d_cosim, Verilator, Icarus Verilog, Magic, OpenVAF, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module (`$PYTHON_EXE`, for the layout pictures and the layout test) and `signoff`, the project's sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list. The PDK is read from `$PDK_ROOT` (default /opt/pdk).
 
 Two commands do all the set-up and checking. The first runs the whole circuit with the search at the typical corner, and the second passes the tests.
 
