@@ -14,7 +14,8 @@ typical was then reviewed in the same way, with short runs of its own (L1 to
 L5), and the fixes of that review and of the drawn core are in section 3.
 Where the part that covers a fault is not built yet, its row says so. The
 review of the signed-off design and of the plan of its second revision is in
-section 6.
+section 6, and the review of the present-amplitude detector (E1 to E5) in
+section 7.
 
 2 Findings
 ==========
@@ -650,7 +651,76 @@ power, which this revision does not build, and their rows say so.
      - detector_level_above and detector_level_below: AMP_OK is high 5 mV
        above that threshold and low 5 mV below it at every corner.
 
-7 Runs
+7 Present-amplitude detector
+============================
+
+The detector, the search RTL, the logic bench, the load array's coupling row
+and the CI's cost were reviewed again (E1 to E5). The table below gives each
+finding with its fix and the run or test that covers it. Figures come from
+the runs named in section 8. E2, the logic bench's amplitudes typed in from
+an early run, belongs to the fast search mode, which this revision does not
+build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - After DET_EN rises from the off operating point, AMP_OK reads high
+       for about 2.4 ms at tt while the mean reference's mirror gate
+       charges from the 1.4 nA tail, and the search took its first reading
+       1.9 ms after the enable at the 32-cycle wait.
+     - A "good" reading of an amplitude under the threshold
+     - The search's blank lasts at least 128 cycles, so its first reading
+       comes 158 cycles (4.82 ms) after the enable at the shortest wait and
+       one interval later at the others.
+     - detector_valid_time, swings 10 mV under and over the threshold from
+       the off operating point (2.41 ms at tt, 3.05 ms at ss, 1.95 ms at ff,
+       at most 3.8 ms). The logic bench's envelope reads high for 3.8 ms
+       after each enable, and its wait_select cases assert and print the
+       first reading after reset and after a manual release at every wait.
+       The RTL testbench checks the blank at every wait. The detector bench
+       was also run with the XI mean at 0.22 V, as in the review, outside
+       CI, with the same valid times within 0.01 ms.
+   * - E2
+     - The logic bench drives the search with amplitudes per code typed in
+       from an early tt run.
+     - Checks a copy of old figures
+     - Not built in this revision. The fast search mode takes it.
+     - Not built.
+   * - E3
+     - The xi_xo_coupling row reads 0 fF at every corner, and no planted
+       case showed that it can see an XI track over a C2 unit.
+     - A row that may be unable to fail
+     - The planted layout fault loadcap_xi_over_c2 steps XI across a C2
+       plate. Magic's extraction reads 0.082 fF from XI to XO with it,
+       since it does not count capacitance to the MIM top plate, so the
+       fault stands open with a reason that starts with 'tool:'.
+     - The fault in the load array's sign-off, open on the pending list,
+       and tests/test_loadcap_layout.py, which traces each pin's metal5 to
+       its plates in KLayout and finds 39.7 um2 of XI over a C2 plate with
+       the patch and none without it.
+   * - E4
+     - The floor rule's comments said its high readings span about 3 s at
+       each wait.
+     - A comment says more than the design does
+     - The RTL, the logic bench's reference, the datasheet, the README and
+       this review now say 3 s at the 250 ms and 1 s waits, and about 3 ms
+       and 47 ms at the 32-cycle and 512-cycle waits.
+     - Reading the RTL.
+   * - E5
+     - The trapezoidal integrator's frequency warp, about -(wh)^2/12, sat
+       in every transient frequency figure and blocked longer steps.
+     - A figure partly the solver's
+     - E5_FIX
+     - E5_COVER
+
+8 Runs
 ======
 
 The figures of section 5 come from the ``.ci/run`` of commit 31beaca on a
