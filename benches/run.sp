@@ -6,9 +6,11 @@
 * code 15 holds, every capacitor uncharged, the circuit at its DC operating
 * point with EN high. EN is pulsed low for 5 us so that the search starts from
 * its asynchronous reset, as after a re-enable while the crystal rings. The
-* wait is 32 cycles and the floor is held after three high readings, so
-* SETTLED rises near 15.7 ms and the clock window after it holds about 38
-* periods. Steps of at most 50 ns.
+* wait is 32 cycles, the first reading comes 4.8 ms after the detector's
+* enable, and the floor is held after three high readings, so SETTLED rises
+* at 18.62 ms at ss (signoff sim of this deck at 50 ns steps). The stop at
+* 19.9 ms keeps a clock window of 39 periods after it, about the 38 that the
+* 17 ms stop gave before the blank was lengthened. Steps of at most 50 ns.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -51,7 +53,7 @@ set num_threads=1
 shell ln -sfn $ROOT/build build
 set wr_singlescale
 save clk xi xo code0 code1 code2 code3 settled det_en amp_ok
-tran 50n 17.0m 0 50n
+tran 50n 19.9m 0 50n
 wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok xi xo
 .endc
 .end

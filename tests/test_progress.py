@@ -43,7 +43,7 @@ def test_stop_times_of_the_benches():
     run = (ROOT / "benches" / "run.sp").read_text()
     amplitude = (ROOT / "benches" / "amplitude.sp").read_text()
     clock = (ROOT / "benches" / "clock.sp").read_text()
-    assert transients(run) == ([(pytest.approx(17.0e-3), 0.0)], False)
+    assert transients(run) == ([(pytest.approx(19.9e-3), 0.0)], False)
     assert transients(amplitude) == ([(pytest.approx(6e-3), pytest.approx(5e-3))], True)
     assert [stop for stop, _ in transients(clock)[0]] == [pytest.approx(2.5e-3), None]
 
