@@ -73,6 +73,9 @@ def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
 
 def pin_figures(time, xi, xo, start, frequency=F_NOMINAL):
     """Gate amplitude and the XI-XO mean offset over whole periods of the window."""
+    # A deck that writes from its own start time holds no data before it, so
+    # the whole periods are counted from its first point.
+    start = max(start, time[0])
     periods = np.floor((time[-1] - start) * frequency)
     if periods < 1:
         raise MeasurementError(f"no whole period after {start * 1e3:.3f} ms")

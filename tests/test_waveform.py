@@ -143,6 +143,14 @@ def test_pin_mean_offset_over_whole_periods():
     assert result["amplitude_mv"] == pytest.approx(300, rel=1e-3)
 
 
+def test_pin_mean_offset_from_a_record_that_starts_late():
+    time = np.linspace(2e-3, 2e-3 + 10.5 / F_NOMINAL, 20001)
+    xi = 0.2 + 0.3 * np.sin(2 * np.pi * F_NOMINAL * time)
+    xo = 0.18 - 0.15 * np.sin(2 * np.pi * F_NOMINAL * time)
+    result = pin_figures(time, xi, xo, 0.0)
+    assert result["mean_offset_mv"] == pytest.approx(20, abs=0.05)
+
+
 def test_pin_figures_need_a_whole_period():
     time = np.linspace(0, 0.5 / F_NOMINAL, 101)
     with pytest.raises(MeasurementError, match="no whole period"):
