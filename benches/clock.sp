@@ -12,17 +12,28 @@
 * periods, which the second run writes alone. Mismatch samples, and runs
 * with duty_only set, judge the duty cycle alone, so their second run takes
 * 100 ns steps, the longest the transistor benches use, and its window of 16
-* periods opens at 1.2 ms. Their frequency figure carries the integrator's
-* pull of about -25 ppm and the residual pin transient. Their duty cycle
-* reads within 0.08 points of the 50 ns figure (samples 1 and 2 at tt). The
-* 16-period window from 1.2 ms reads within 0.09 points of a 40-period one
-* from 1.5 ms (samples 1 and 3 at tt), which in turn reads within 0.03 points
-* of one from 2 ms, and it takes 30 % off each sample's run.
+* periods opens at 1.2 ms. Their frequency figure carries the residual pin
+* transient. Their duty cycle reads within 0.08 points of the 50 ns figure
+* (samples 1 and 2 at tt). The 16-period window from 1.2 ms reads within
+* 0.09 points of a 40-period one from 1.5 ms (samples 1 and 3 at tt), which
+* in turn reads within 0.03 points of one from 2 ms, and it takes 30 % off
+* each sample's run.
 * Mismatch samples, which run at tt alone, skip the first run and start
 * from the pin means that it finds at tt (0.2217 V and 0.1999 V). A sample's
 * own means lie within 3 mV of those, and samples 1 to 3 read their duty
 * cycle within 0.01 points of the two-run figure with a quarter less time.
 * A change of the core that moves the typical means must update them.
+*
+* The frequency figure has the trapezoidal integrator's warp, about
+* -(w h)^2/12, taken out. A reference crystal on ideal capacitors rings in
+* the same transient with the same time steps, and its frequency is read by
+* the same crossing method over the same window. Its exact ring frequency
+* from the model's values is 32767.9974 Hz, 0.08 ppm below 32768 Hz, and its
+* offset from that is the warp. The deck prints the raw figure
+* (freq_raw_ppm), the warp (freq_warp_ppm) and the raw figure less the warp
+* (freq_error_ppm). At tt, 50 ns steps read -22.11, -8.41 and -13.70 ppm,
+* and 100 ns steps -46.47, -32.68 and -13.79 ppm (signoff sim of this deck,
+* and its generated deck rerun with 100 ns steps).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -78,6 +89,19 @@ xamp  amp_ok 0 0 vdd vdd amp_b   sky130_fd_sc_hd__buf_1
 xawk  awake  0 0 vdd vdd awake_b sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
+* Reference crystal on ideal load capacitors, beside the circuit
+* ----------------------------------------------------------------------------
+* A measurement reference, not part of the IP. Each 6 pF leg and the model's
+* 1 pF pad load it with C0 + CL = 4.7 pF, the load for which the motional
+* arm was derived. The 1 GOhm resistors give its pins an operating point,
+* without which the circuit's own operating point moved.
+xref  ref_i ref_o 0 crystal ag={amplitude}
+cref1 ref_i 0     6p
+cref2 ref_o 0     6p
+rref1 ref_i 0     1g
+rref2 ref_o 0     1g
+
+* ----------------------------------------------------------------------------
 * Start of the second run at the large-signal pin means
 * ----------------------------------------------------------------------------
 * The first run also starts from these values, which lie near the means at
@@ -117,7 +141,7 @@ end
 * second run from those means
 reset
 destroy all
-save clk_b xi xo
+save clk_b xi xo ref_i ref_o
 option reltol=1e-4
 let coarse = @vmismatch[dc] + @vduty[dc]
 set step = 50n
@@ -130,6 +154,6 @@ if coarse gt 0.5
 end
 tran $step $until $from $step
 set wr_singlescale
-wrdata clock.data clk_b xi xo
+wrdata clock.data clk_b xi xo ref_i ref_o
 .endc
 .end

@@ -11,6 +11,16 @@
 * at 18.62 ms at ss (signoff sim of this deck at 50 ns steps). The stop at
 * 19.9 ms keeps a clock window of 39 periods after it, about the 38 that the
 * 17 ms stop gave before the blank was lengthened. Steps of at most 50 ns.
+*
+* The frequency figure has the trapezoidal integrator's warp, about
+* -(w h)^2/12, taken out. A reference crystal on ideal capacitors rings in
+* the same transient with the same time steps, and its frequency is read by
+* the same crossing method over the same window after SETTLED. Its exact
+* ring frequency from the model's values is 32767.9974 Hz, 0.08 ppm below
+* 32768 Hz, and its offset from that is the warp. The deck prints the raw
+* figure (freq_raw_ppm), the warp (freq_warp_ppm) and the raw figure less
+* the warp (freq_error_ppm), which read -42.02, -8.61 and -33.40 ppm at ss
+* (signoff sim of this deck).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -46,14 +56,27 @@ xlogic vdd 0 clk reset_n 0 0 amp_ok 0 0 0 0 0
 + code0 code1 code2 code3 det_en settled xo_search_cosim
 xset  settled 0 0 vdd vdd settled_b sky130_fd_sc_hd__buf_1
 
+* ----------------------------------------------------------------------------
+* Reference crystal on ideal load capacitors, beside the circuit
+* ----------------------------------------------------------------------------
+* A measurement reference, not part of the IP. Each 6 pF leg and the model's
+* 1 pF pad load it with C0 + CL = 4.7 pF, the load for which the motional
+* arm was derived. The 1 GOhm resistors give its pins an operating point,
+* without which the circuit's own operating point moved.
+xref  ref_i ref_o 0 crystal ag={amplitude}
+cref1 ref_i 0     6p
+cref2 ref_o 0     6p
+rref1 ref_i 0     1g
+rref2 ref_o 0     1g
+
 .control
 set num_threads=1
 
 * d_cosim opens its library by a path relative to the project root
 shell ln -sfn $ROOT/build build
 set wr_singlescale
-save clk xi xo code0 code1 code2 code3 settled det_en amp_ok
+save clk xi xo code0 code1 code2 code3 settled det_en amp_ok ref_i ref_o
 tran 50n 19.9m 0 50n
-wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok xi xo
+wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok xi xo ref_i ref_o
 .endc
 .end

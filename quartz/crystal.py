@@ -17,6 +17,8 @@ C2_DESIGN   = 10.2e-12     # F, XO total: 9.1 pF MIM, 1.0 pF pad, drains and wir
 C_PAD       = 1.0e-12      # F, pad, package and board, each pin to VSS
 C_PINS      = 0.2e-12      # F, pin to pin, adds to C0
 RELEASE     = 1e-9         # s, start current released in 1 ns
+REFERENCE_LEG   = 6.0e-12  # F, reference crystal's ideal load, each pin to VSS
+REFERENCE_SHUNT = 1e9      # Ohm, each reference pin to VSS for its operating point
 
 DEFAULT_MODEL = Path(__file__).resolve().parent.parent / "benches" / "crystal.spice"
 
@@ -46,6 +48,54 @@ def start_current(amplitude, c0, cl, c1=C1_DESIGN, c2=C2_DESIGN, frequency=F_NOM
     """Motional current that gives a gate amplitude: Im = w (C0 + CL) Ag (C1 + C2) / C2."""
     w = 2 * math.pi * frequency
     return w * (c0 + cl) * amplitude * (c1 + c2) / c2
+
+
+# ----------------------------------------------------------------------------
+# Reference crystal on ideal load capacitors
+# ----------------------------------------------------------------------------
+def model_values(path=DEFAULT_MODEL):
+    """Element values of the bench crystal's subcircuit, by element name."""
+    values, inside = {}, False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) == 4 and words[0][0].lower() in "rlc":
+            values[words[0].lower()] = float(words[3])
+    missing = {"rs", "lm", "cm", "c0", "cpins", "cpadi", "cpado"} - set(values)
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(sorted(missing))}")
+    return values
+
+
+def ring_frequency(values, leg=REFERENCE_LEG, shunt=REFERENCE_SHUNT):
+    """Damped natural frequency of the crystal with a capacitor and a resistor from each pin to VSS.
+
+    The motional arm rings with the pins' network as its load, so the
+    frequency is the root of the loop impedance near the series resonance.
+    """
+    def loop(s):
+        first = s * (values["cpadi"] + leg) + 1 / shunt
+        second = s * (values["cpado"] + leg) + 1 / shunt
+        load = s * (values["c0"] + values["cpins"]) + first * second / (first + second)
+        return values["rs"] + s * values["lm"] + 1 / (s * values["cm"]) + 1 / load
+
+    # Newton's method from the lossless estimate, with a numerical slope
+    first, second = values["cpadi"] + leg, values["cpado"] + leg
+    load = values["c0"] + values["cpins"] + first * second / (first + second)
+    series = values["cm"] * load / (values["cm"] + load)
+    root = 1j / math.sqrt(values["lm"] * series)
+    for _ in range(20):
+        nudge = 1e-7 * root
+        correction = loop(root) * nudge / (loop(root + nudge) - loop(root))
+        root -= correction
+        if abs(correction) < 1e-13 * abs(root):
+            break
+    return root.imag / (2 * math.pi)
 
 
 def derive(rs, q, c0, cl):

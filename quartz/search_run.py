@@ -8,12 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from quartz.waveform import F_NOMINAL, MeasurementError, clock_figures, crossings, read_columns
+from quartz.crystal import model_values, ring_frequency
+from quartz.waveform import (F_NOMINAL, MeasurementError, clock_figures, crossings, read_columns,
+                             remove_warp, warp_ppm)
 
 FLOOR_CODE    = 3
 START_CODE    = 15
 SETTLE_GUARD  = 3          # periods skipped after SETTLED before the window
-COLUMNS       = 11         # time clk code0-3 settled det_en amp_ok xi xo
+COLUMNS       = 13         # time clk code0-3 settled det_en amp_ok xi xo, reference pins
 MINIMUM_DWELL = 1e-6       # s, shorter codes are bit-skew glitches
 
 
@@ -63,7 +65,7 @@ def check_walk(time, code, rises):
     return walk
 
 
-def run_figures(time, clock, bits, settled, level):
+def run_figures(time, clock, bits, settled, level, reference, exact):
     code = code_trace(bits, level)
     steps = sequence(time, code)
     rises = crossings(time, settled, level, rising=True)
@@ -74,10 +76,11 @@ def run_figures(time, clock, bits, settled, level):
     }
     check_walk(time, code, rises)
 
-    period = 1 / F_NOMINAL
-    clock_result = clock_figures(time, clock, level, start=rises[0] + SETTLE_GUARD * period)
-    figures["freq_error_ppm"] = clock_result["freq_error_ppm"]
-    figures["duty_pct"] = clock_result["duty_pct"]
+    start = rises[0] + SETTLE_GUARD / F_NOMINAL
+    clock_result = clock_figures(time, clock, level, start)
+    remove_warp(clock_result, warp_ppm(time, reference, start, exact))
+    for name in ["freq_raw_ppm", "freq_warp_ppm", "freq_error_ppm", "duty_pct"]:
+        figures[name] = clock_result[name]
     figures["window_periods"] = clock_result["periods"]
     return figures, steps
 
@@ -86,7 +89,9 @@ def read_run(path, supply):
     """Columns of the run bench's output, its figures and its code sequence."""
     columns = read_columns(path, COLUMNS)
     time, clock, bits, settled = columns[0], columns[1], columns[2:6], columns[6]
-    figures, steps = run_figures(time, clock, bits, settled, supply / 2)
+    reference = columns[11] - columns[12]
+    exact = ring_frequency(model_values())
+    figures, steps = run_figures(time, clock, bits, settled, supply / 2, reference, exact)
     return columns, figures, steps
 
 
@@ -102,7 +107,7 @@ def main(arguments):
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         _, figures, steps = read_run(folder / name, supply)
-    except MeasurementError as error:
+    except (MeasurementError, ValueError, OSError) as error:
         print(f"run: {error}", file=sys.stderr)
         return 1
     report(figures, steps)

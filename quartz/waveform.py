@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from quartz.crystal import model_values, ring_frequency
+
 F_NOMINAL = 32768.0
 
 
@@ -41,18 +43,26 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
-    """Frequency error, duty cycle and peak-to-peak period from rising and falling edges."""
+def rising_edges(time, signal, level, start=0.0, minimum_periods=10):
+    """Rising crossings after the window's start, at least one more than the minimum periods."""
     window = time >= start
-    time, clock = time[window], clock[window]
-    rising = crossings(time, clock, level, rising=True)
-    falling = crossings(time, clock, level, rising=False)
+    rising = crossings(time[window], signal[window], level, rising=True)
     if len(rising) < minimum_periods + 1:
         raise MeasurementError(f"{len(rising)} rising edges after {start * 1e3:.3f} ms, "
                                f"need {minimum_periods + 1}")
+    return rising
+
+
+def edge_frequency(rising):
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
+    """Frequency error, duty cycle and peak-to-peak period from rising and falling edges."""
+    rising = rising_edges(time, clock, level, start, minimum_periods)
+    window = time >= start
+    falling = crossings(time[window], clock[window], level, rising=False)
     periods = np.diff(rising)
-    span = rising[-1] - rising[0]
-    frequency = (len(rising) - 1) / span
 
     # high time of each whole period, from its rising edge to the next falling edge
     high = []
@@ -64,11 +74,31 @@ def clock_figures(time, clock, level, start=0.0, minimum_periods=10):
     duty = 100 * np.sum(high) / np.sum(periods)
 
     return {
-        "freq_error_ppm": 1e6 * (frequency / F_NOMINAL - 1),
-        "duty_pct":       duty,
-        "period_pp_ns":   1e9 * (periods.max() - periods.min()),
-        "periods":        len(periods),
+        "freq_raw_ppm": 1e6 * (edge_frequency(rising) / F_NOMINAL - 1),
+        "duty_pct":     duty,
+        "period_pp_ns": 1e9 * (periods.max() - periods.min()),
+        "periods":      len(periods),
     }
+
+
+# ----------------------------------------------------------------------------
+# Integrator warp from the reference crystal
+# ----------------------------------------------------------------------------
+def warp_ppm(time, reference, start, exact, minimum_periods=10):
+    """Reference crystal's measured frequency against its exact one, over the clock's window.
+
+    The reference is the voltage across the reference crystal, read at its
+    rising zero crossings as the clock is read at its own.
+    """
+    rising = rising_edges(time, reference, 0.0, start, minimum_periods)
+    return 1e6 * (edge_frequency(rising) / exact - 1)
+
+
+def remove_warp(figures, warp):
+    """Frequency error less the integrator's warp, beside the raw figure and the warp."""
+    figures["freq_warp_ppm"] = warp
+    figures["freq_error_ppm"] = figures["freq_raw_ppm"] - warp
+    return figures
 
 
 def pin_figures(time, xi, xo, start, frequency=F_NOMINAL):
@@ -94,10 +124,12 @@ def main(arguments):
     start = float(arguments[1]) if len(arguments) > 1 else 0.0
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        time, clock, xi, xo = read_columns(folder / name, 4)
+        time, clock, xi, xo, reference_i, reference_o = read_columns(folder / name, 6)
         result = clock_figures(time, clock, supply / 2, start)
+        exact = ring_frequency(model_values())
+        remove_warp(result, warp_ppm(time, reference_i - reference_o, start, exact))
         result.update(pin_figures(time, xi, xo, start))
-    except MeasurementError as error:
+    except (MeasurementError, ValueError, OSError) as error:
         print(f"waveform: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():

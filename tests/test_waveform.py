@@ -28,7 +28,7 @@ def square(frequency, duty, periods, jitter=None, high=1.8, edge=400e-9):
 def test_known_frequency_and_duty():
     time, clock = square(32768 * (1 + 50e-6), 0.4, 60)
     result = clock_figures(time, clock, 0.9)
-    assert result["freq_error_ppm"] == pytest.approx(50, abs=2)
+    assert result["freq_raw_ppm"] == pytest.approx(50, abs=2)
     assert result["duty_pct"] == pytest.approx(40, abs=0.3)
 
 
@@ -90,6 +90,11 @@ def search_record(codes, settle_at, periods=120, high=1.8):
     return time, clock, bits, settled
 
 
+def run_of(time, clock, bits, settled):
+    reference = np.sin(2 * np.pi * F_NOMINAL * time)
+    return run_figures(time, clock, bits, settled, 0.9, reference, F_NOMINAL)
+
+
 def test_code_trace_weights():
     bits = [np.array([1.8, 0.0]), np.array([1.8, 1.8]), np.array([0.0, 0.0]), np.array([1.8, 0.0])]
     assert list(code_trace(bits, 0.9)) == [11, 2]
@@ -98,7 +103,7 @@ def test_code_trace_weights():
 def test_completed_search_gives_clock():
     codes = list(range(15, 2, -1))
     time, clock, bits, settled = search_record(codes + [3] * 14, settle_at=2.5e-3, periods=160)
-    figures, steps = run_figures(time, clock, bits, settled, 0.9)
+    figures, steps = run_of(time, clock, bits, settled)
     assert steps == codes
     assert figures["settled_code"] == 3
     assert abs(figures["freq_error_ppm"]) < 5
@@ -110,14 +115,14 @@ def test_bit_skew_glitches_are_not_steps():
     code = code_trace(bits, 0.9)
     for edge in np.flatnonzero(np.diff(code)) + 1:
         bits[0][edge:edge + 2] = 1.8 - bits[0][edge - 1]
-    figures, steps = run_figures(time, clock, bits, settled, 0.9)
+    figures, steps = run_of(time, clock, bits, settled)
     assert steps == codes
 
 
 def test_climb_after_descent_passes():
     codes = list(range(15, 3, -1)) + [5]
     time, clock, bits, settled = search_record(codes + [5] * 14, settle_at=2.5e-3, periods=160)
-    figures, steps = run_figures(time, clock, bits, settled, 0.9)
+    figures, steps = run_of(time, clock, bits, settled)
     assert steps == codes
     assert figures["settled_code"] == 5
 
@@ -125,13 +130,13 @@ def test_climb_after_descent_passes():
 def test_search_that_never_leaves_15_fails():
     time, clock, bits, settled = search_record([15], settle_at=1.0)
     with pytest.raises(MeasurementError, match="no completed search"):
-        run_figures(time, clock, bits, settled, 0.9)
+        run_of(time, clock, bits, settled)
 
 
 def test_search_stuck_above_floor_fails():
     time, clock, bits, settled = search_record([15, 14, 13, 12], settle_at=2.9e-3)
     with pytest.raises(MeasurementError, match="no completed search"):
-        run_figures(time, clock, bits, settled, 0.9)
+        run_of(time, clock, bits, settled)
 
 
 def test_pin_mean_offset_over_whole_periods():
