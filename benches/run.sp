@@ -8,9 +8,9 @@
 * its asynchronous reset, as after a re-enable while the crystal rings. The
 * wait is 32 cycles, the first reading comes 4.8 ms after the detector's
 * enable, and the floor is held after three high readings, so SETTLED rises
-* at 18.62 ms at ss (signoff sim of this deck at 50 ns steps). The stop at
-* 19.9 ms keeps a clock window of 39 periods after it, about the 38 that the
-* 17 ms stop gave before the blank was lengthened. Steps of at most 50 ns.
+* at 18.62 ms at ss. The stop at 19.9 ms keeps a clock window of 37 to 39
+* periods after it, about the 38 that the 17 ms stop gave before the blank
+* was lengthened.
 *
 * The frequency figure has the trapezoidal integrator's warp, about
 * -(w h)^2/12, taken out. A reference crystal on ideal capacitors rings in
@@ -19,8 +19,30 @@
 * ring frequency from the model's values is 32767.9974 Hz, 0.08 ppm below
 * 32768 Hz, and its offset from that is the warp. The deck prints the raw
 * figure (freq_raw_ppm), the warp (freq_warp_ppm) and the raw figure less
-* the warp (freq_error_ppm), which read -42.02, -8.61 and -33.40 ppm at ss
-* (signoff sim of this deck).
+* the warp (freq_error_ppm).
+*
+* Steps are at most 200 ns, and reltol is 1e-3 until SETTLED rises and 1e-4
+* from there on, since the clock edges of the window need the tighter
+* tolerance and the search does not. The crystal's amplitude moves by about
+* 20 mV in the search, so its decisions test the logic's mechanics. The
+* table below compares this deck with the one before, which took 50 ns steps
+* at reltol 1e-4 throughout, from one signoff sim of each at ss on one host.
+*
+*   figure at ss                 before      this deck
+*   code walk                    15 to 3     15 to 3
+*   settled_ms                   18.618      18.620
+*   freq_raw_ppm                 -42.02      -146.04
+*   freq_warp_ppm                -8.61       -117.03
+*   freq_error_ppm               -33.40      -29.01
+*   CPU time, user and system    686 s       265 s
+*
+* The corrected figure moves by 4.4 ppm, under a tenth of its 66.6 ppm
+* margin, where the raw one moves by 104 ppm. With 200 ns steps at reltol
+* 1e-4 throughout it read -30.49 ppm (the generated deck rerun). The window
+* follows the last code change and the detector's switch-off, and over
+* 10-period stretches of it the corrected figure spreads from -29 ppm to
+* -37 ppm at 50 ns steps, so a few ppm between step settings is the
+* window's own spread.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -37,7 +59,7 @@
 
 .param vdd=1.8
 .param amplitude=0.45
-.options reltol=1e-4 trtol=1
+.options trtol=1
 
 * ----------------------------------------------------------------------------
 * Supply and enable
@@ -69,6 +91,10 @@ cref2 ref_o 0     6p
 rref1 ref_i 0     1g
 rref2 ref_o 0     1g
 
+* ngspice applies an option changed at a stop when the netlist's own .tran
+* resumes, and ignores it under a tran command, so the analysis stays here.
+.tran 200n 19.9m 0 200n
+
 .control
 set num_threads=1
 
@@ -76,7 +102,14 @@ set num_threads=1
 shell ln -sfn $ROOT/build build
 set wr_singlescale
 save clk xi xo code0 code1 code2 code3 settled det_en amp_ok ref_i ref_o
-tran 50n 19.9m 0 50n
+
+* search at reltol 1e-3, clock window at 1e-4
+option reltol=1e-3
+stop when v(settled) > 0.8
+run
+option reltol=1e-4
+delete all
+resume
 wrdata run.data clk code0 code1 code2 code3 settled det_en amp_ok xi xo ref_i ref_o
 .endc
 .end
