@@ -119,7 +119,7 @@ Magic extracts no capacitance at all from XI to XO, since its extraction ignores
 
 Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
 
-The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, so SETTLED now rises two intervals later, at 15.7 ms.
+The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, and the blank of at least 128 cycles after each enable, so SETTLED now rises at 18.62 ms at every corner (`signoff sim` of the run bench).
 
 ![Start-up search at tt](doc/run_tt.png)
 
@@ -186,7 +186,19 @@ The following table gives each bench's share of both runs. A run's time is the t
 | dac, model, logic, squarer_start, reference_start, reference_loop | 41 | 0.5 | 2.6 | 2.5 |
 | planted faults | 4 | | 1.0 | 0.6 |
 
-The clock bench pays for the rest. Its duty-only runs (the 30 mismatch samples and the three 200 mV runs) read a 16-period window from 1.2 ms, within 0.09 points of the 40-period window from 1.5 ms, and the mismatch samples start from the pin means of the typical corner, which takes out their first run. The samples keep the core's own mismatch, and samples 1 to 3 read their duty cycle within 0.01 points of the two-run figure. Both cuts are documented in the deck. The run bench grew by 20 % per run, 13 % from the three floor readings and the rest from the detector's larger mean reference. One more cut was tried and not kept: 100 ns steps in the run bench up to the clock window, with a grid source forcing 50 ns steps in the window, took 22 % off the run but moved the frequency figure at tt from -31.8 ppm to -54.1 ppm.
+In that run the clock bench paid for the rest. Its duty-only runs (the 30 mismatch samples and the three 200 mV runs) read a 16-period window from 1.2 ms, within 0.09 points of the 40-period window from 1.5 ms, and the mismatch samples started from the pin means of the typical corner, which took out their first run. The samples keep the core's own mismatch, and samples 1 to 3 read their duty cycle within 0.01 points of the two-run figure. The run bench grew by 20 % per run, 13 % from the three floor readings and the rest from the detector's larger mean reference. One more cut was tried and not kept: 100 ns steps in the run bench up to the clock window, with a grid source forcing 50 ns steps in the window, took 22 % off the run but moved the frequency figure at tt from -31.8 ppm to -54.1 ppm.
+
+The frequency figures of the clock, run and ripple benches now have the trapezoidal integrator's warp taken out (design review, finding E5). A second bench crystal on ideal capacitors, a measurement reference beside the circuit, rings in the same transient with the same time steps, and its offset from its exact ring frequency is subtracted from the circuit's figure. The decks print the raw figure and the warp beside the corrected one, and the corrected figures agree within 0.6 ppm at tt for 50 ns, 100 ns and 200 ns steps in the clock bench, and within 4.4 ppm at ss between the run bench's old and new steps and tolerances. The three benches were then cut as the following table shows, in CPU time (user and system) of one `signoff sim` with one core on this host, before and after. Each deck gives its rows' figures before and after at the corner where each row is tightest, and none moves by a tenth of its margin to its limit.
+
+| Bench | Runs measured | Before (s) | After (s) | Cut |
+|---|---|---|---|---|
+| clock | tt and tt at 200 mV | 173.6 | 91.5 | 200 ns steps, VG started at its mean, window from 0.8 ms |
+| clock | ff and ff at 200 mV | 173.8 | 96.8 | as above |
+| clock | mismatch sample 27 | 38.6 | 20.6 | 200 ns steps, window from 0.5 ms |
+| run | ss | 686 | 265 | 200 ns steps, reltol 1e-3 until SETTLED and 1e-4 after it |
+| ripple | ff and ff at 200 mV | 344.0 | 194.3 | 200 ns steps, VG started at its mean, ripple from 0.4 ms, window from 0.5 ms |
+
+Over all its runs this makes the clock bench about 28 minutes before and 15 minutes after, the run bench 34 and 14, and the ripple bench 17 and 10, on this host. The run bench was first lengthened from 17 ms to 19.9 ms, since the longer blank after each enable moves SETTLED from 15.7 ms to 18.62 ms, and its figure before the cut is from that length. The clock bench's mean offset of XI and XO is now read over whole periods of the window. Before, it counted in part of a period and read 23.49 mV at ff, where whole periods give 27.18 mV from the same run.
 
 Earlier measures still hold. Model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3, and the detector's mismatch set takes 2 us steps, within 0.02 mV of the threshold at 1 us.
 
