@@ -4,8 +4,11 @@
 * ============================================================================
 * Start: the crystal's motional current at its peak for the amplitude that
 * code 15 holds, every capacitor uncharged, the circuit at its DC operating
-* point with EN high. EN is pulsed low for 5 us so that the search starts from
-* its asynchronous reset, as after a re-enable while the crystal rings. The
+* point with EN high. EN is pulsed low for 5 us at 40 us, after AWAKE has
+* risen, so that the search starts from its asynchronous reset, as after a
+* re-enable while the crystal rings. A pulse while AWAKE is still low gives
+* reset_n no falling edge, and the co-simulated flops then keep their zero
+* start unless a clock edge falls inside the reset. The
 * wait is 32 cycles, the first reading comes 4.8 ms after the detector's
 * enable, and the floor is held after three high readings, so SETTLED rises
 * at 18.62 ms at ss. The stop at 19.9 ms keeps a clock window of 37 to 39
@@ -66,7 +69,7 @@
 * ----------------------------------------------------------------------------
 vsup  vdd_s  0     {vdd}
 rsup  vdd_s  vdd   2
-ven   en_s   0     pwl(0 {vdd} 5u {vdd} 5.02u 0 10u 0 10.02u {vdd})
+ven   en_s   0     pwl(0 {vdd} 40u {vdd} 40.02u 0 45u 0 45.02u {vdd})
 ren   en_s   en    10k
 
 * ----------------------------------------------------------------------------

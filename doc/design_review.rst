@@ -717,8 +717,18 @@ build.
      - The trapezoidal integrator's frequency warp, about -(wh)^2/12, sat
        in every transient frequency figure and blocked longer steps.
      - A figure partly the solver's
-     - E5_FIX
-     - E5_COVER
+     - A reference crystal on ideal 6 pF capacitors rings beside the
+       circuit in the same transient, with the same time steps, in the
+       clock, run and ripple benches. Its offset from its exact frequency
+       (32767.9974 Hz from the model's values) is the warp, and the figure
+       is the circuit's raw frequency less it. Each deck prints the raw
+       figure, the warp and the corrected figure.
+     - The clock bench at tt reads -13.70, -13.79 and -13.26 ppm corrected
+       with 50 ns, 100 ns and 200 ns steps, where the raw figure moves from
+       -22.11 to -137.63 ppm. The run bench at ss reads -33.40 ppm with
+       50 ns steps and -29.01 ppm with the 200 ns steps that it now takes,
+       within the 8 ppm spread of its own window. tests/test_warp.py checks
+       the correction.
 
 8 Runs
 ======
