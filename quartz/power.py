@@ -6,8 +6,8 @@ import sys
 
 from quartz import blocks, calibrate, calibration
 
-AMPLITUDE   = 0.27        # V, crystal start, about what the held codes keep
-MEAN_WINDOW = (5e-3, 6e-3)
+AMPLITUDE   = 0.27          # V, crystal start, about what the held codes keep
+MEAN_WINDOW = (2e-3, 3e-3)  # s, after 3 Rfb C1 at the slow corner, as in the drive fit
 
 
 def power_lines(setup, code):
@@ -16,7 +16,10 @@ def power_lines(setup, code):
         "vlog  vdd_l  0      {vdd}",
         f".include {blocks.ROOT / 'benches' / 'crystal.spice'}",
         f"xxtal xi xo 0 crystal ag={AMPLITUDE}",
-        ".options reltol=1e-4 trtol=1",
+        # The run ends at 3 ms instead of 6 ms, at reltol 1e-3 instead of 1e-4.
+        # It read 0.2530 uW against 0.2526 uW in 47 s against 157 s (signoff
+        # sim of power at tt, on commit 450ea0b and with this change).
+        ".options reltol=1e-3 trtol=1",
     ]
 
 
