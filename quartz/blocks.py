@@ -230,11 +230,6 @@ def core_blocks(setup):
         "xrefd vdd 0 en pb_d nb_d db_d aw_d xo_bias",
         "xdacd vdd 0 pb_d en code0 code1 code2 code3 iout_d xo_dac",
         "vdacd iout_d 0 0.3",
-
-        # M0 and its feedback pair alone, gate and drain tied
-        "xrefm vdd 0 en pb_m nb_m db_m aw_m xo_bias",
-        "xm0   pin_m pin_m vdd 0 nb_m en xo_pierce",
-        "vpin  pin_m 0 0.3",
     ]
     control = ["echo \"code xi xo idac\" > codes.data"]
     for code in OPERATING_CODES:
@@ -245,11 +240,7 @@ def core_blocks(setup):
     control += ["alterparam code=15", "reset", "op", "let before = v(xi) - v(xo)", "set before = $&before",
                 f"alter iinxi dc = {RFB_PROBE}", f"alter iinxo dc = -{RFB_PROBE}", "op",
                 f"let rfb_dc = (v(xi) - v(xo) - $before) / {RFB_PROBE}",
-                "echo \"$&rfb_dc\" > rfb.data",
-                "alter iinxi dc = 0", "alter iinxo dc = 0",
-                "dc vpin {0} {1} {2}".format(*SWEEP),
-                "let current = -i(vpin)",
-                "wrdata sweep.data current"]
+                "echo \"$&rfb_dc\" > rfb.data"]
     for code in FIT_CODES:
         for name, parameters in (("xi", ("1", "0")), ("xo", ("0", "1"))):
             control += [f"alterparam code={code}", f"alterparam inject_xi={parameters[0]}",
@@ -258,8 +249,31 @@ def core_blocks(setup):
                         "let xo_re = real(v(xo))", "let xo_im = imag(v(xo))",
                         f"echo \"{code} {name} $&xi_re $&xi_im $&xo_re $&xo_im\" >> inject.data"]
     setup.run("core_blocks", "core block simulations for the model fit", lines, control,
-              ["codes.data", "sweep.data", "inject.data", "rfb.data"])
+              ["codes.data", "inject.data", "rfb.data"])
+    m0_sweep(setup)
     return read_core_blocks(setup.folder)
+
+
+def m0_sweep(setup):
+    """M0 and its feedback pair alone, gate and drain tied, on a reference of their own.
+
+    The sweep runs in a deck of its own. In the core's deck every point
+    needed gmin stepping through the whole analog top, and the core's block
+    simulations took 43 s at ff. Apart they take 9 s, and the sweep's
+    currents agree within 2e-6 (calibrate at ff, on commit 450ea0b and with
+    this change).
+    """
+    lines = setup.transistor_lines() + [
+        "vsup  vdd_s  0      {vdd}",
+        "rsup  vdd_s  vdd    2",
+        "ven   en_s   0      {vdd}",
+        "ren   en_s   en     10k",
+        "xrefm vdd 0 en pb_m nb_m db_m aw_m xo_bias",
+        "xm0   pin_m pin_m vdd 0 nb_m en xo_pierce",
+        "vpin  pin_m 0 0.3",
+    ]
+    control = ["dc vpin {0} {1} {2}".format(*SWEEP), "let current = -i(vpin)", "wrdata sweep.data current"]
+    setup.run("m0_sweep", "M0 with gate and drain tied for the model fit", lines, control, ["sweep.data"])
 
 
 def read_core_blocks(folder):
