@@ -7,8 +7,7 @@
 * point with EN high. EN is pulsed low for 5 us at 40 us, after AWAKE has
 * risen, so that the search starts from its asynchronous reset, as after a
 * re-enable while the crystal rings. A pulse while AWAKE is still low gives
-* reset_n no falling edge, and the co-simulated flops then keep their zero
-* start unless a clock edge falls inside the reset. The
+* reset_n no falling edge in the co-simulation. The
 * wait is 32 cycles, the first reading comes 4.8 ms after the detector's
 * enable, and the floor is held after three high readings, so SETTLED rises
 * at 18.62 ms at ss. The stop at 19.9 ms keeps a clock window of 37 to 39
