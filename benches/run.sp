@@ -7,12 +7,12 @@
 * point with EN high. EN is pulsed low for 5 us at 40 us, after AWAKE has
 * risen, so that the search starts from its asynchronous reset, as after a
 * re-enable while the crystal rings. A pulse while AWAKE is still low gives
-* reset_n no falling edge in the co-simulation. The
-* wait is 32 cycles, the first reading comes 4.8 ms after the detector's
-* enable, and the floor is held after three high readings, so SETTLED rises
-* at 18.62 ms at ss. The stop at 19.9 ms keeps a clock window of 37 to 39
-* periods after it, about the 38 that the 17 ms stop gave before the blank
-* was lengthened.
+* reset_n no falling edge in the co-simulation. The wait is 32 cycles, the
+* first reading comes 4.8 ms after the detector's enable, and the floor is
+* held after three high readings, so SETTLED rises at 18.65 ms at every
+* corner. The stop at 19.9 ms keeps a clock window of 36 to 37 periods after
+* it, near the 38 that the 17 ms stop gave before the blank was lengthened.
+* The table below predates the later EN pulse, which moved SETTLED by 30 us.
 *
 * The frequency figure has the trapezoidal integrator's warp, about
 * -(w h)^2/12, taken out. A reference crystal on ideal capacitors rings in

@@ -212,6 +212,11 @@ extracted layout of the core, whose parasitics are capacitance only.
 
 .. include:: datasheet/characteristics.rst
 
+The clock frequency figures are the transient's frequency less the warp of
+the simulator's trapezoidal integration, which a reference crystal on ideal
+load capacitors in the same transient measures. Without that correction they
+read 9 ppm to 140 ppm lower, with the step length.
+
 The negative resistance and the load capacitance of every code are shown
 below. The load capacitance falls as the transconductance rises, so the
 supply shift is set mostly by how much the DAC current moves with the supply.

@@ -730,6 +730,17 @@ build.
        within the 8 ppm spread of its own window. tests/test_warp.py checks
        the correction.
 
+Two observations of this revision are left open. In the calibration at ff
+with the offset at +3 sigma, the model's AMP_OK at the deciding reading lies
+within about 0.5 mV of amplitude of the logic's input threshold, since the
+model's detector trips 3.9 mV later at 50 points per cycle than at a
+converged step. At 25 to 45 points per cycle the held code there is 6, not 5.
+The held margin row measures against the transistors' threshold and does not
+see this. And a whole-circuit run from 250 mV of gate amplitude at tt held
+code 0, since the co-simulated search's state flops were not reset (failure
+note 41), so the first reading after the enable was not checked in the whole
+circuit from an amplitude under the threshold.
+
 8 Runs
 ======
 
@@ -747,3 +758,12 @@ on commit d5329c1. The start-up of S1 was also run as ``make startup
 CORNER=ss`` on commit d5329c1. The ramp lag of D4 comes from design runs of
 the detector at tt, ss and ff with steady swings 5 mV to 25 mV under the
 rising ramp's figure, outside CI.
+
+The figures of section 7 come from the ``.ci/run`` of commit 519978e on a
+clean clone, which ended in SIGNOFF PASS for the IP and every drawn cell but
+the load array, whose sign-off ended in SIGNOFF OPEN with only the planted
+fault of E3 open. The valid times at an XI mean of 0.22 V come from
+``signoff sim`` of the detector bench at each corner on commit 1884573. The
+frequency figures at two and three step settings come from ``signoff sim`` of
+the clock bench at tt and the run bench at ss, one run each, on the branch
+that added the correction, and the overlap of E3 from the layout test.

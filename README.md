@@ -44,36 +44,36 @@ The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 5e0fbd4 on a clean clone, which ended in SIGNOFF PASS for every configuration. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude and the held margin come from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 519978e on a clean clone, which ended in SIGNOFF PASS for the IP and for every drawn cell but the load array. The load array's sign-off ended in SIGNOFF OPEN, with only its planted XI-over-C2 fault open on the pending list, for the reason given below the drawn-cell table. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude and the held margin come from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Negative resistance at code 15 (extracted core) | at least 500 | 681.99 | kOhm | ss | 681.99 | 847.62 | met | extracted core |
 | Negative resistance at the calibrated code (extracted core) | at least 150 | 208.49 | kOhm | ss | 208.49 | 307.05 | met | extracted core |
 | Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.67007 | ppm | tt | -0.67007 | -0.62006 | met | extracted core |
-| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 280.46 | mV | ss | 280.46 | 389.81 | met | model |
+| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 280.47 | mV | ss | 280.47 | 389.81 | met | model |
 | Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.0717 | % | tt | 2.0717 | 2.0717 | met | model against extracted core |
-| Supply power, steady state at the calibrated code | at most 1.2 | 0.25262 | uW | tt | 0.25262 | 0.25262 | met | extracted core, other blocks schematic |
-| Output duty cycle | at least 40, at most 60 | 53.221 | % | ff | 52.8 | 53.221 | met | extracted core, other blocks schematic |
-| Output duty cycle under mismatch | at least 40, at most 60 | 54.557 | % | tt sample 27 | 51.139 | 54.557 | met | extracted core, other blocks schematic |
-| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 17.792 | ns | ff | 5.6083 | 17.792 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -23.616 | ppm | tt | -23.616 | -23.616 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -43.633 | ppm | ss | -43.633 | -20.029 | met | extracted core, other blocks schematic |
+| Supply power, steady state at the calibrated code | at most 1.2 | 0.253 | uW | tt | 0.253 | 0.253 | met | extracted core, other blocks schematic |
+| Output duty cycle | at least 40, at most 60 | 53.213 | % | tt | 52.885 | 53.213 | met | extracted core, other blocks schematic |
+| Output duty cycle under mismatch | at least 40, at most 60 | 54.595 | % | tt sample 27 | 51.155 | 54.595 | met | extracted core, other blocks schematic |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 18.411 | ns | ff | 5.5234 | 18.411 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -11.398 | ppm | tt | -11.398 | -11.398 | met | extracted core, other blocks schematic |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -28.723 | ppm | ss | -28.723 | -11.643 | met | extracted core, other blocks schematic |
 | Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met | schematic |
 | Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met | schematic |
 | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met | schematic |
 | Squaring amplifier toggling after supply ramp | at most 1000 | 23.218 | us | ss | 22.651 | 23.218 | met | schematic |
 | Self-checking bench of the search around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL around the model |
 | Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL |
-| Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.6376 | ns | tt | 5.6376 | 5.6376 | met | routed search |
-| Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1359 | ns | tt | 0.1359 | 0.1359 | met | routed search |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.7006 | ns | tt | 5.7006 | 5.7006 | met | routed search |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.12028 | ns | tt | 0.12028 | 0.12028 | met | routed search |
 | Routing and design-rule violations after the flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed search |
 | Valid clock after a 1 mV kick (model) | at most 400 | 4.9761 | ms | ss | 4.9761 | 4.9761 | met (stretch) | model |
 | Settled code after a 1 mV kick (model) | at most 4 | 4.0772 | s | ss | 4.0772 | 4.0772 | missed (stretch) | model |
-| Supply power, steady state at the calibrated code | at most 0.6 | 0.25262 | uW | tt | 0.25262 | 0.25262 | met (stretch) | extracted core, other blocks schematic |
-| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.343 | % | tt amplitude=0.2 duty_only=1 | 52.867 | 53.343 | met | extracted core, other blocks schematic |
-| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.079 | ns | ff amplitude=0.2 | 4.8667 | 12.079 | met | extracted core, other blocks schematic |
-| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 23.492 | mV | ff | 17.341 | 23.492 | met | extracted core, other blocks schematic |
+| Supply power, steady state at the calibrated code | at most 0.6 | 0.253 | uW | tt | 0.253 | 0.253 | met (stretch) | extracted core, other blocks schematic |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.349 | % | tt amplitude=0.2 duty_only=1 | 52.885 | 53.349 | met | extracted core, other blocks schematic |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.097 | ns | ff amplitude=0.2 | 4.2704 | 12.097 | met | extracted core, other blocks schematic |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 26.935 | mV | ff | 21.295 | 26.935 | met | extracted core, other blocks schematic |
 | AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
 | AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
 | Mismatch samples, of 30, with AMP_OK high at zero XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
@@ -88,6 +88,7 @@ The table below is the specification table (build/signoff/xo/spec/table.md) of t
 | AMP_OK at the end of a steady swing 5 mV above the threshold (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
 | AMP_OK at the end of a steady swing 5 mV below the threshold (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
 | Detector supply current while enabled, larger of zero and 500 mV swing | at most 30 | 26.822 | nA | ff | 17.656 | 26.822 | met | schematic |
+| Time from DET_EN's rise until AMP_OK reads a steady swing 10 mV under or over the threshold | at most 3.8 | 3.0542 | ms | ss | 1.9508 | 3.0542 | met | schematic |
 | Detector threshold, sigma over 30 mismatch samples | at most 10 | 8.4165 | mV | ff | 8.1107 | 8.4165 | met | schematic |
 | Negative resistance at the floor code 3 | at least 75 | 156.14 | kOhm | ss | 156.14 | 230.24 | met | extracted core |
 | Negative resistance at the floor code 3 under mismatch | at least 75 | 162.22 | kOhm | tt full_sweep=0 sample 3 | 162.22 | 212.64 | met | extracted core |
@@ -95,7 +96,9 @@ The table below is the specification table (build/signoff/xo/spec/table.md) of t
 | Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.55737 |  | tt sample 24 | 0.55737 | 0.94968 | met | extracted DAC, schematic reference |
 | Held amplitude above the threshold at the same offset, after calibration (model) | at least 0 | 9.3108 | mV | ff | 9.3108 | 40.887 | met | model |
 
-The stretch row of the settled code misses by 77 ms. The start-up uses the 250 ms wait and needs 16 intervals from the detector's enable (blank, start, 12 down to the floor, 2 up), so it settles at 4.077 s at ss and holds code 5. Stretch rows gate nothing. The valid clock reads 5.0 ms because the record's first 10 ms window already swings past the model squarer's hysteresis. The calibration at each corner gives the codes in the following table, from the same run. The held margin is the held amplitude less the threshold at the same offset.
+AMP_OK is valid 2.41 ms, 3.05 ms and 1.95 ms after DET_EN rises at tt, ss and ff, with a steady swing 10 mV under the threshold, and at once with one 10 mV over it, while the search takes its first reading 158 cycles, 4.82 ms, after the enable at the shortest wait. The detector's valid-time row holds this within 3.8 ms. The clock frequency rows are the transient's figure less the trapezoidal integrator's warp, which a reference crystal on ideal capacitors in the same transient measures, so the clock bench's figure at tt reads -11.4 ppm where the last revision's read -23.6 ppm, and the run bench's at ss -28.7 ppm where it read -43.6 ppm. The mean offset of XI and XO is now read over whole periods of the clock bench's window, which gives 26.9 mV at ff where the last revision's figure, 23.5 mV, took part of a period (failure note 40).
+
+The stretch row of the settled code misses by 77 ms. The start-up uses the 250 ms wait and needs 16 intervals from the detector's enable (blank, start, 12 down to the floor, 2 up), so it settles at 4.077 s at ss and holds code 5. Stretch rows gate nothing. The valid clock reads 5.0 ms because the record's first 10 ms window already swings past the model squarer's hysteresis. The calibration at each corner gives the codes in the following table, from the same run, which reads as the previous revision's to the table's precision. The held margin is the held amplitude less the threshold at the same offset.
 
 | Corner | Threshold | Sigma | Held code and amplitude, -3 sigma | Held margin | Held code and amplitude, +3 sigma | Held margin | Rneg at the lower code |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +114,7 @@ Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayou
 |---|---|---|---|---|---|
 | xo_pierce | 36.9 µm × 29.0 µm | M0 transconductance at the code-15 DAC current | at least 2.33 µS | 4.60 µS | ss |
 | xo_dac | 88.1 µm × 17.7 µm | DAC current change at code 15 from 1.62 V to 1.98 V | -2 % to 2 % | 0.256 % | ss |
-| xo_loadcap | 173.9 µm × 144.9 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 2.010 | ff |
+| xo_loadcap | 173.9 µm × 144.9 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 2.0096 | ff |
 | xo_loadcap | | Capacitance from XI to XO at 32.768 kHz | at most 5 fF | 0 fF | every corner |
 | xo_loadcap_unit | 37.9 µm × 31.2 µm | One unit's extracted capacitance against the kit's area and perimeter value | -0.5 % to 0.5 % | 0.257 % | ff |
 
@@ -128,7 +131,7 @@ The 0.082 fF is Magic's coupling from the moved XI track to the XO metal 7.4 µm
 
 Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
 
-The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, and the blank of at least 128 cycles after each enable, so SETTLED now rises at 18.62 ms at every corner (`signoff sim` of the run bench).
+The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, and the blank of at least 128 cycles after each enable, so SETTLED now rises at 18.65 ms at every corner (the `.ci/run` of commit 519978e, with EN pulsed low at 40 us).
 
 ![Start-up search at tt](doc/run_tt.png)
 
@@ -171,45 +174,44 @@ The user commands are listed in the following table.
 | `make crossings JOBS=4` | The blocks' shortest benches at the crossings of the ranges, with their table in `build/crossings/` |
 | `make test` | pytest on the measurements and the search logic |
 
-A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands write the kit's ngspice start-up file (its BSIM compatibility mode, and one thread) beside each run, as signoff does, so their figures are the sign-off's. `make startup CORNER=ss` on commit d5329c1 and the sign-off's startup bench in the `.ci/run` of commit 5e0fbd4 both held code 5 after 16 intervals, with SETTLED at 4.077 s. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
+A bad value stops a command with a one-line message and writes no file. Long commands print their progress to stderr. The user commands write the kit's ngspice start-up file (its BSIM compatibility mode, and one thread) beside each run, as signoff does, so their figures are the sign-off's. `make startup CORNER=ss` on commit d5329c1 and the sign-off's startup bench in the `.ci/run` of commits 5e0fbd4 and 519978e all held code 5 after 16 intervals, with SETTLED at 4.077 s. CORNER is one of tt, ss and ff, and CODE is a whole number from 0 to 15.
 
 ## 5 Continuous integration
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac, xo_loadcap and xo_loadcap_unit). It passes with an empty HOME.
 
-The `.ci/run` of commit 5e0fbd4 on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for every configuration. It took 31.4 minutes of wall time and 191.8 CPU-minutes (user and system time of `time bash .ci/run`) on 8 cores. A second clean-clone run, of commit 5d08aeb, which adds this README, the datasheet and the design review and one column of the datasheet's calibration table, gave the same specification table and SIGNOFF PASS everywhere in 32.7 minutes and 199.9 CPU-minutes. Both are over the project's budget of 150 CPU-minutes, and the budget is set by this host. The `.ci/run` of the previous revision, commit cfab993, which took 145.3 CPU-minutes on the host that measured it, took 199.9 CPU-minutes and 30.3 minutes here, run on a clean clone between the two. On one host this revision therefore costs about as much as the last, within the 8 CPU-minutes by which two runs of the same design differ, while it adds the detector's larger bench, its fault run, the held margin, the single-unit configuration and two more intervals in the search run. At 200 CPU-minutes a 2-core machine needs at least 100 minutes, within the 120-minute limit but with little to spare.
+The `.ci/run` of commit 519978e on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for xo, xo_pierce, xo_dac and xo_loadcap_unit, and in SIGNOFF OPEN for xo_loadcap with only its 'tool:' item open. It took 14.6 minutes of wall time and 97.3 CPU-minutes (user and system time of `time bash .ci/run`, 92.6 and 4.7 minutes) on 8 cores, within the 120 CPU-minutes that the drawn leaves and the second search mode still to come need to stay under 150. The `.ci/run` of commit 450ea0b, the previous revision, on a clean clone on the same host took 32.0 minutes and 144.8 CPU-minutes, where the README of that revision recorded 191.8 and 199.9 CPU-minutes on another host. No run on two cores was made for this revision. At 97 CPU-minutes it needs at least 49 minutes there.
 
-The following table gives each bench's share of both runs. A run's time is the time from its first file to its last, summed over the bench's runs. It includes the waits for a shared core, so the sum is near the CPU time but not equal to it.
+The following table gives each bench's share of both runs on this host. A share is the user and system time of every process whose working folder lies in the bench's run folders, read from /proc every half second while the run went on, so processes shorter than that are missed. The sampled shares sum to 142.9 and 94.9 CPU-minutes against the totals of 144.8 and 97.3. Other work shared the host during both runs.
 
-| Bench | Runs | Longest run (min) | Sum of run times, 5e0fbd4 (min) | Sum of run times, cfab993 (min) |
-|---|---|---|---|---|
-| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 2.8 | 49.0 | 75.3 |
-| run | 3 | 15.7 | 46.8 | 38.8 |
-| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 14.6 | 41.6 | 38.1 |
-| ripple | 6 (3 corners, 3 at 200 mV) | 4.2 | 23.8 | 21.0 |
-| power | 1 (model calibration, then the transistors) | 15.1 | 15.1 | 13.9 |
-| startup | 1 | 3.7 | 3.7 | 3.8 |
-| zin | 33 (3 corners, 30 short mismatch samples) | 0.5 | 2.6 | 2.4 |
-| flow | 1 | 2.1 | 2.1 | 2.2 |
-| detector | 3 | 0.5 | 1.4 | 0.3 |
-| dac, model, logic, squarer_start, reference_start, reference_loop | 41 | 0.5 | 2.6 | 2.5 |
-| planted faults | 4 | | 1.0 | 0.6 |
+| Bench | Runs | Commit 450ea0b (CPU-min) | Commit 519978e (CPU-min) |
+|---|---|---|---|
+| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 37.1 | 35.6 |
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 31.2 | 16.1 |
+| run | 3 | 34.9 | 14.9 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 18.4 | 10.3 |
+| power | 1 (model calibration, then the transistors) | 8.8 | 6.7 |
+| startup | 1 | 2.9 | 2.1 |
+| zin | 33 (3 corners, 30 short mismatch samples) | 1.8 | 1.7 |
+| flow | 1 | 1.6 | 1.5 |
+| detector | 3 | 1.0 | 1.4 |
+| dac, model, logic, squarer_start, reference_start, reference_loop | 41 | 1.7 | 1.6 |
+| planted faults | 4 in xo, 2 in xo_loadcap | 1.4 | 1.5 |
+| build, pytest and the drawn cells' sign-offs | | 1.9 | 1.7 |
 
-In that run the clock bench paid for the rest. Its duty-only runs (the 30 mismatch samples and the three 200 mV runs) read a 16-period window from 1.2 ms, within 0.09 points of the 40-period window from 1.5 ms, and the mismatch samples started from the pin means of the typical corner, which took out their first run. The samples keep the core's own mismatch, and samples 1 to 3 read their duty cycle within 0.01 points of the two-run figure. The run bench grew by 20 % per run, 13 % from the three floor readings and the rest from the detector's larger mean reference. One more cut was tried and not kept: 100 ns steps in the run bench up to the clock window, with a grid source forcing 50 ns steps in the window, took 22 % off the run but moved the frequency figure at tt from -31.8 ppm to -54.1 ppm.
-
-The frequency figures of the clock, run and ripple benches now have the trapezoidal integrator's warp taken out (design review, finding E5). A second bench crystal on ideal capacitors, a measurement reference beside the circuit, rings in the same transient with the same time steps, and its offset from its exact ring frequency is subtracted from the circuit's figure. The decks print the raw figure and the warp beside the corrected one, and the corrected figures agree within 0.6 ppm at tt for 50 ns, 100 ns and 200 ns steps in the clock bench, and within 4.4 ppm at ss between the run bench's old and new steps and tolerances. The three benches were then cut as the following table shows, in CPU time (user and system) of one `signoff sim` with one core on this host, before and after. Each deck gives its rows' figures before and after at the corner where each row is tightest, and none moves by a tenth of its margin to its limit.
+The cuts took the cost of simulating and kept every row, corner, sample count, planted fault and limit. Each deck or command says what was cut and gives the figures before and after at the corner where each row is tightest, and none moved by a tenth of its margin to its limit. The frequency figures of the clock, run and ripple benches first had the trapezoidal integrator's warp taken out (design review, finding E5). A second bench crystal on ideal capacitors, a measurement reference beside the circuit, rings in the same transient with the same time steps, and its offset from its exact ring frequency is subtracted from the circuit's figure. The decks print the raw figure and the warp beside the corrected one. The corrected clock figure at tt reads -13.70, -13.79 and -13.26 ppm with 50 ns, 100 ns and 200 ns steps, where the raw one moves from -22.11 ppm to -137.63 ppm, and the run bench's at ss reads -33.40 ppm with its old steps and -29.01 ppm with its new ones, within the 8 ppm spread of its own window. The following table gives the cuts, in CPU time of one `signoff sim` with one core on this host before and after.
 
 | Bench | Runs measured | Before (s) | After (s) | Cut |
 |---|---|---|---|---|
-| clock | tt and tt at 200 mV | 173.6 | 91.5 | 200 ns steps, VG started at its mean, window from 0.8 ms |
+| clock | tt and tt at 200 mV | 173.6 | 91.5 | 200 ns steps, the feedback resistor's gate started at its mean, window from 0.8 ms |
 | clock | ff and ff at 200 mV | 173.8 | 96.8 | as above |
 | clock | mismatch sample 27 | 38.6 | 20.6 | 200 ns steps, window from 0.5 ms |
 | run | ss | 686 | 265 | 200 ns steps, reltol 1e-3 until SETTLED and 1e-4 after it |
-| ripple | ff and ff at 200 mV | 344.0 | 194.3 | 200 ns steps, VG started at its mean, ripple from 0.4 ms, window from 0.5 ms |
+| ripple | ff and ff at 200 mV | 344.0 | 194.3 | 200 ns steps, the gate started at its mean, ripple from 0.4 ms, window from 0.5 ms |
+| power | tt | 464 | 370 | transistor transient to 3 ms with its window from 2 ms, at reltol 1e-3 |
+| model fit | ff, core blocks | 29 to 43 | 8.5 | M0's sweep in a deck of its own, away from the analog top's gmin stepping |
 
-Over all its runs this makes the clock bench about 28 minutes before and 15 minutes after, the run bench 34 and 14, and the ripple bench 17 and 10, on this host. The run bench was first lengthened from 17 ms to 19.9 ms, since the longer blank after each enable moves SETTLED from 15.7 ms to 18.62 ms, and its figure before the cut is from that length. The clock bench's mean offset of XI and XO is now read over whole periods of the window. Before, it counted in part of a period and read 23.49 mV at ff, where whole periods give 27.18 mV from the same run.
-
-Earlier measures still hold. Model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3, and the detector's mismatch set takes 2 us steps, within 0.02 mV of the threshold at 1 us.
+The run bench was first lengthened from 17 ms to 19.9 ms, since the blank of at least 128 cycles after each enable moves SETTLED from 15.7 ms to 18.62 ms, and its figure before the cut is from that length. Its tolerance changes at a stop inside the netlist's own transient, which ngspice 45 applies on resume and ignores under a `tran` command, and `tests/test_resume.py` fails if either changes. The calibration's model runs were left at 50 points per cycle. At 25 to 45 points per cycle the calibration at ff with the offset at +3 sigma held code 6 instead of 5, because the model's detector trips 3.9 mV later at 50 points per cycle than at a converged step, so its AMP_OK at the deciding reading lies within about 0.5 mV of amplitude of the logic's input threshold. The detector's mismatch set keeps its 2 us steps, since 2.5 us moved the offsets by 0.15 mV. Model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3.
 
 ## 6 Documents
 
