@@ -180,7 +180,7 @@ A bad value stops a command with a one-line message and writes no file. Long com
 
 `.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac, xo_loadcap and xo_loadcap_unit). It passes with an empty HOME.
 
-The `.ci/run` of commit 519978e on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for xo, xo_pierce, xo_dac and xo_loadcap_unit, and in SIGNOFF OPEN for xo_loadcap with only its 'tool:' item open. It took 14.6 minutes of wall time and 97.3 CPU-minutes (user and system time of `time bash .ci/run`, 92.6 and 4.7 minutes) on 8 cores, within the 120 CPU-minutes that the drawn leaves and the second search mode still to come need to stay under 150. The `.ci/run` of commit 450ea0b, the previous revision, on a clean clone on the same host took 32.0 minutes and 144.8 CPU-minutes, where the README of that revision recorded 191.8 and 199.9 CPU-minutes on another host. No run on two cores was made for this revision. At 97 CPU-minutes it needs at least 49 minutes there.
+The `.ci/run` of commit 519978e on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for xo, xo_pierce, xo_dac and xo_loadcap_unit, and in SIGNOFF OPEN for xo_loadcap with only its 'tool:' item open. It took 14.6 minutes of wall time and 97.3 CPU-minutes (user and system time of `time bash .ci/run`, 92.6 and 4.7 minutes) on 8 cores, within the 120 CPU-minutes that the drawn leaves and the second search mode still to come need to stay under 150. The `.ci/run` of commit 450ea0b, the previous revision, on a clean clone on the same host took 32.0 minutes and 144.8 CPU-minutes, where the README of that revision recorded 191.8 and 199.9 CPU-minutes on another host. A second clean-clone run, of commit 86ecf72, which adds only this README, the datasheet, the design review, failure note 41 and a comment in the run bench, gave the same specification table and the same verdicts in 14.4 minutes and 98.2 CPU-minutes. No run on two cores was made for this revision. At 97 CPU-minutes it needs at least 49 minutes there.
 
 The following table gives each bench's share of both runs on this host. A share is the user and system time of every process whose working folder lies in the bench's run folders, read from /proc every half second while the run went on, so processes shorter than that are missed. The sampled shares sum to 142.9 and 94.9 CPU-minutes against the totals of 144.8 and 97.3. Other work shared the host during both runs.
 
