@@ -21,7 +21,7 @@ module crystal_envelope (
     // The detector reads good after each enable until its mean reference has
     // settled, for up to the limit of its valid-time row.
     localparam real     SETTLE_MS      = 3.8;
-    localparam longint  SETTLE_PERIODS = 125;
+    localparam longint  SETTLE_PERIODS = longint'($ceil(SETTLE_MS * 1e-3 * FREQUENCY));
 
     real    threshold    = THRESHOLD_MV;
     real    amplitude_mv = 0.0;
