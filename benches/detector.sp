@@ -29,6 +29,24 @@ detector: amplitude threshold, mean reference and output hold of xo_detector
 .param steady     = {part == 2 ? level : 0}
 .param step_size  = {part == 1 ? mean_step : 0}
 
+* part 3: a slow ramp across the threshold, for the aggressor's shift
+.param fine_low   = 0.29
+.param fine_high  = 0.31
+.param fine_start = 3m
+.param fine_time  = 10m
+.param fine_base  = {part == 3 ? fine_low : 0}
+.param fine_peak  = {part == 3 ? fine_high - fine_low : 0}
+
+* Parasitic budgets of the drawn cell. The CLK aggressor couples at its
+* budgets in every run and switches only in the aggressor runs.
+.param aggressor  = 0
+.param clk_pb     = 0.2f
+.param clk_dbias  = 1f
+.param extra_ta   = 0
+.param xi_pb      = 0
+.param ta_pb      = 0
+.param xi_xm      = 0
+
 * ----------------------------------------------------------------------------
 * Supply, enables and the logic's detector enable through a kit buffer
 * ----------------------------------------------------------------------------
@@ -51,9 +69,13 @@ xbd   det_a  0 0 vdd vdd det_en sky130_fd_sc_hd__buf_1
 * steps the XI mean by 50 mV at step_at.
 .param ramp_top   = {ramp_start + ramp_time}
 .param ramp_end   = {ramp_top + ramp_hold + ramp_time}
+.param fine_top   = {fine_start + fine_time}
+.param fine_end   = {fine_top + ramp_hold + fine_time}
 benv  swing  0      v = {ramp_peak} * min(max((time - {ramp_start}) / {ramp_time}, 0),
 +                                         min(max(({ramp_end} - time) / {ramp_time}, 0), 1))
 +                     + {mean_low} + ({mean_high} - {mean_low}) * (time > {raise_at}) + {steady}
++                     + {fine_base} + {fine_peak} * min(max((time - {fine_start}) / {fine_time}, 0),
++                                         min(max(({fine_end} - time) / {fine_time}, 0), 1))
 bmean mean   0      v = {xi_dc} + {step_size} * (time > {step_at})
 bxi   xi_s   0      v = v(mean) + v(swing) * sin(2 * pi * 32768 * time)
 rxi   xi_s   xi     10k
@@ -68,6 +90,20 @@ xdut  vdd_d 0 xi det_en dbias amp_ok xo_detector
 xamp  amp_ok 0 0 vdd vdd amp_b sky130_fd_sc_hd__buf_1
 cpb   pbias  vdd  500f
 cnb   nbias  0    50f
+
+* ----------------------------------------------------------------------------
+* CLK aggressor in step with the XI crossings, and parasitic couplings
+* ----------------------------------------------------------------------------
+* CLK rises as XI rises through its mean, as the squarer gives it, with the
+* 2 ns edges of the clock buffer.
+vclk  clk_s  0      pulse(0 {aggressor * vdd} 0 2n 2n {0.5 / 32768 - 2n} {1 / 32768})
+rclk  clk_s  clk    100
+cclkp clk    xdut.pb  {clk_pb}
+cclkd clk    dbias    {clk_dbias}
+cta   xdut.ta  0      {extra_ta}
+cxpb  xi     xdut.pb  {xi_pb}
+ctpb  xdut.ta  xdut.pb  {ta_pb}
+cxxm  xi     xdut.xm  {xi_xm}
 
 .control
 set num_threads=1
@@ -164,5 +200,53 @@ option reltol=1e-4
 save amp_b det_en
 tran 1u 8m 0 1u
 wrdata detector_enable_above.data amp_b det_en
+
+* ----------------------------------------------------------------------------
+* CLK aggressor: mean reference, and slow threshold ramps without and with it
+* ----------------------------------------------------------------------------
+* The main ramp gains about 2 mV of swing per cycle, too coarse for a shift
+* of 2 mV, so both slow ramps cross the threshold at 2 mV/ms from its figure.
+alterparam en_low = $supply
+alterparam part = 1
+alterparam aggressor = 1
+reset
+option reltol=1e-4
+save xi xdut.xm
+tran 1u 11m 0 1u
+wrdata detector_mean_aggressor.data xi xdut.xm
+
+let fine_from = $threshold - 0.01
+let fine_to = $threshold + 0.01
+alterparam part = 3
+alterparam fine_low = $&fine_from
+alterparam fine_high = $&fine_to
+alterparam aggressor = 0
+reset
+option reltol=1e-4
+save amp_b swing
+tran 1u 23.5m 0 1u
+let half = $supply / 2
+meas tran fine_up   when v(amp_b)=half rise=1 from=3m
+meas tran swing_fu  find v(swing) at=fine_up
+meas tran fine_down when v(amp_b)=half fall=1 from=13.5m
+meas tran swing_fd  find v(swing) at=fine_down
+let quiet_mv = 500 * (swing_fu + swing_fd)
+set quiet = "$&quiet_mv"
+echo "threshold_slow_mv = $&quiet_mv"
+
+alterparam aggressor = 1
+reset
+option reltol=1e-4
+save amp_b swing
+tran 1u 23.5m 0 1u
+let half = $supply / 2
+meas tran fine_up_aggressor   when v(amp_b)=half rise=1 from=3m
+meas tran swing_fu_aggressor  find v(swing) at=fine_up_aggressor
+meas tran fine_down_aggressor when v(amp_b)=half fall=1 from=13.5m
+meas tran swing_fd_aggressor  find v(swing) at=fine_down_aggressor
+let noisy_mv = 500 * (swing_fu_aggressor + swing_fd_aggressor)
+let shift_mv = noisy_mv - $quiet
+echo "threshold_aggressor_mv = $&noisy_mv"
+echo "aggressor_threshold_shift_mv = $&shift_mv"
 .endc
 .end

@@ -82,7 +82,7 @@ C {lab_pin.sym} 120 -350 0 0 {name=lMNSt lab=TAIL}
 C {lab_pin.sym} 80 -320 0 0 {name=lMNSg lab=EN}
 C {lab_pin.sym} 120 -290 0 0 {name=lMNSb2 lab=TS}
 C {lab_pin.sym} 120 -320 0 0 {name=lMNSk lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MNT W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MNT W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -250 0 0 {name=lMNTt lab=TS}
 C {lab_pin.sym} 80 -220 0 0 {name=lMNTg lab=DBIAS}
 C {lab_pin.sym} 120 -190 0 0 {name=lMNTb2 lab=VSS}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 580 -490 0 0 {name=lMIPt lab=SP}
 C {lab_pin.sym} 540 -460 0 0 {name=lMIPg lab=OUT}
 C {lab_pin.sym} 580 -430 0 0 {name=lMIPb2 lab=O1}
 C {lab_pin.sym} 580 -460 0 0 {name=lMIPk lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=MSN W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=MSN W=0.5 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -290 0 0 {name=lMSNt lab=O1}
 C {lab_pin.sym} 540 -260 0 0 {name=lMSNg lab=DBIAS}
 C {lab_pin.sym} 580 -230 0 0 {name=lMSNb2 lab=VSS}
@@ -138,8 +138,8 @@ C {lab_pin.sym} 1320 -440 0 0 {name=lMENk lab=VSS}
 T {Mean of XI} 2000 -1160 0 0 0.4 0.4 {}
 T {Two transconductor followers in series, both on PB. The first one's current is an odd function of XI - XA, so the swing does not rectify, and the second one filters its ripple.} 2000 -1130 0 0 0.25 0.25 {}
 T {A difference between the first one's saturated pull-up and pull-down currents becomes a mean error of pi/4 of the swing amplitude times that difference, so its mirror is large and its pair small.} 2000 -1110 0 0 0.25 0.25 {}
-T {MTA 1/8, about 1.4 nA at tt, slews CA at 0.7 V/ms, a 63 % time of about 1.1 ms at 500 mV swing} 2000 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -960 0 0 {name=MTA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MTA six 1/8 units, about 8.5 nA at tt, so that the tail node's charge as it follows the XI valley is a small part of each cycle's current (design review P1)} 2000 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -960 0 0 {name=MTA[5:0] W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -990 0 0 {name=lMTAt lab=VDD}
 C {lab_pin.sym} 1980 -960 0 0 {name=lMTAg lab=PB}
 C {lab_pin.sym} 2020 -930 0 0 {name=lMTAb2 lab=TA}
@@ -196,8 +196,8 @@ C {lab_pin.sym} 2420 -450 0 0 {name=lMOA4t lab=OA3}
 C {lab_pin.sym} 2380 -420 0 0 {name=lMOA4g lab=DA}
 C {lab_pin.sym} 2420 -390 0 0 {name=lMOA4b2 lab=VSS}
 C {lab_pin.sym} 2420 -420 0 0 {name=lMOA4k lab=VSS}
-T {CA 31 x 31 about 2 pF, XA ripple about 5 mV pp at 500 mV} 2000 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {CA 40 x 40 about 3.3 pF, which holds XM's ripple under half its limit at ff with the sixfold tail} 2000 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -990 0 0 {name=lCAa lab=XA}
 C {lab_pin.sym} 2600 -930 0 0 {name=lCAb lab=VSS}
 T {MTB 1/16, about 0.5 nA, a pole near 1.2 kHz with CM that cuts XA's ripple more than 25 times} 2900 -1080 0 0 0.25 0.25 {}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 3320 -650 0 0 {name=lMOB2t lab=OB1}
 C {lab_pin.sym} 3280 -620 0 0 {name=lMOB2g lab=DB}
 C {lab_pin.sym} 3320 -590 0 0 {name=lMOB2b2 lab=VSS}
 C {lab_pin.sym} 3320 -620 0 0 {name=lMOB2k lab=VSS}
-T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT, O1, XA and XM 2 fF.} 1300 -260 0 0 0.25 0.25 {}
+T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT, O1, XA and XM 2 fF, and TA's budget of 5 fF.} 1300 -260 0 0 0.25 0.25 {}
 C {capa.sym} 1300 -160 0 0 {name=CWXI m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1300 -190 0 0 {name=lwXIa lab=XI}
 C {lab_pin.sym} 1300 -130 0 0 {name=lwXIb lab=VSS}
@@ -266,3 +266,15 @@ C {ipin.sym} 1700 -1040 0 0 {name=pXI lab=XI}
 C {ipin.sym} 1700 -1010 0 0 {name=pEN lab=EN}
 C {ipin.sym} 1700 -980 0 0 {name=pDBIAS lab=DBIAS}
 C {opin.sym} 1700 -950 0 0 {name=pAMP_OK lab=AMP_OK}
+T {Bypasses. PB to VDD and DBIAS to VSS, so that XI, TA or a clock coupling a fraction of a femtofarad moves the tail currents by well under 1 % (design review P2 and P3).} 1100 -1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -960 0 0 {name=CPB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -990 0 0 {name=lCPBa lab=PB}
+C {lab_pin.sym} 1200 -930 0 0 {name=lCPBb lab=VDD}
+T {CPB 40 x 40 about 3.3 pF, a corner near 7 kHz with MPD} 1100 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -960 0 0 {name=CDB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -990 0 0 {name=lCDBa lab=DBIAS}
+C {lab_pin.sym} 1400 -930 0 0 {name=lCDBb lab=VSS}
+T {CDB 20 x 20 about 0.8 pF} 1100 -1060 0 0 0.25 0.25 {}
+C {capa.sym} 2000 -160 0 0 {name=CWTA m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2000 -190 0 0 {name=lwTAa lab=TA}
+C {lab_pin.sym} 2000 -130 0 0 {name=lwTAb lab=VSS}

@@ -106,6 +106,22 @@ def valid_time(time, output, enable, half, expected):
 
 
 # ----------------------------------------------------------------------------
+# CLK aggressor
+# ----------------------------------------------------------------------------
+def aggressor_figures(folder, raise_at, step_at, quiet):
+    """Mean errors with the CLK aggressor, and the larger of their shifts."""
+    time, xi, xm = read_columns(folder / "detector_mean_aggressor.data", 3)
+    figures = {
+        "mean_error_200mv_aggressor_mv": 1e3 * average(time, xm - xi, raise_at),
+        "mean_error_500mv_aggressor_mv": 1e3 * average(time, xm - xi, step_at),
+    }
+    shifts = [figures[f"mean_error_{level}_aggressor_mv"] - quiet[f"mean_error_{level}_mv"]
+              for level in ("200mv", "500mv")]
+    figures["aggressor_mean_shift_mv"] = max(shifts, key=abs)
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 def main(arguments):
@@ -123,6 +139,7 @@ def main(arguments):
             time, output, enable = read_columns(folder / f"detector_enable_{side}.data", 3)
             result[f"valid_{side}_ms"] = 1e3 * valid_time(time, output, enable, supply / 2, expected)
         result["valid_ms"] = max(result["valid_below_ms"], result["valid_above_ms"])
+        result.update(aggressor_figures(folder, raise_at, step_at, result))
     except (ValueError, MeasurementError) as error:
         print(f"detector_bench: {error}", file=sys.stderr)
         return 1
