@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {xo_detector          amplitude detector, valley against mean} 0 -1160 0 0 0.5 0.5 {}
-T {Local PMOS bias. MNB 0.5/8 on DBIAS sinks 2.1 nA through MNBS into the 1/4 diode MPD. MPU holds PB at VDD while EN is low, so every source is off.} 0 -1100 0 0 0.25 0.25 {}
+T {Local PMOS bias. MNB 0.5/8 on DBIAS sinks 3.3 nA at tt through MNBS into the 1/4 diode MPD. MPU holds PB at VDD while EN is low, so every source is off.} 0 -1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -860 0 0 {name=MNB W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -890 0 0 {name=lMNBt lab=BS}
 C {lab_pin.sym} -20 -860 0 0 {name=lMNBg lab=DBIAS}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 840 -760 0 0 {name=lMMg lab=XM}
 C {lab_pin.sym} 880 -730 0 0 {name=lMMb2 lab=VSS}
 C {lab_pin.sym} 880 -760 0 0 {name=lMMk lab=VM}
 T {Five-transistor comparator with NMOS inputs, which sit near 1 V. The mirror diode is eleven 1/4 units against one and MN2 is four 4/2 units against one, so OUT rises once Vm - Vv exceeds nUT ln(44).} 0 -660 0 0 0.25 0.25 {}
-T {Tail 1/4 on DBIAS, 8.5 nA, through the EN switch MNS.} 0 -640 0 0 0.25 0.25 {}
+T {Tail 1/16 on DBIAS, 3.0 nA at tt, through the EN switch MNS. The comparator only follows VV's droop, so the mean path's tail takes the current saved here.} 0 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MP1[10:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 0 {name=lMP150t lab=VDD}
 C {lab_pin.sym} -20 -560 0 0 {name=lMP150g lab=MD}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 120 -250 0 0 {name=lMNTt lab=TS}
 C {lab_pin.sym} 80 -220 0 0 {name=lMNTg lab=DBIAS}
 C {lab_pin.sym} 120 -190 0 0 {name=lMNTb2 lab=VSS}
 C {lab_pin.sym} 120 -220 0 0 {name=lMNTk lab=VSS}
-T {Second stage: MIP 0.42/4 as a common-source PMOS on OUT, limited by the two-unit source MSP (4.2 nA) against the one-unit sink MSN (2.1 nA).} 500 -680 0 0 0.25 0.25 {}
+T {Second stage: MIP 0.42/4 as a common-source PMOS on OUT, limited by the two-unit source MSP against the sink MSN 0.5/16 (1.9 nA at tt).} 500 -680 0 0 0.25 0.25 {}
 T {It trips with OUT about 0.5 V below VDD, far from both OUT levels (the tail voltage, about 0.5 V, and VDD), so mismatch cannot decide it.} 500 -660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -560 0 0 {name=MSP[1:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -590 0 0 {name=lMSPt lab=VDD}
