@@ -52,59 +52,27 @@ C {lab_pin.sym} -20 -200 0 0 {name=l22 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 -170 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -200 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {M1 NBIAS diode, one W 1 L 4 unit at 8.5 nA} 60 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -500 0 0 {name=M2C W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -500 0 0 {name=M2C[1:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 0 {name=l25 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 480 -500 0 0 {name=l26 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 520 -470 0 0 {name=l27 sig_type=std_logic lab=NMID}
 C {lab_pin.sym} 520 -500 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {M2C LVT cascode matched to M1C, holds M2 drain near NBIAS} 560 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=M2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2C LVT cascode of two W 1 L 4 units either side of M1C, holds M2 drain near NBIAS} 560 -510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=M2[15:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -380 0 0 {name=l29 sig_type=std_logic lab=NMID}
 C {lab_pin.sym} 480 -350 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 520 -320 0 0 {name=l31 sig_type=std_logic lab=NRES}
 C {lab_pin.sym} 520 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {M2 at twice the current of M1 and 16 times its width, about 75 mV on R} 560 -360 0 0 0.25 0.25 {}
-T {R 10 segments of W 0.35 L 430, tap at the fifth for the wake detector} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=R0 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -680 0 0 {name=l33 sig_type=std_logic lab=NRES}
-C {lab_pin.sym} 900 -620 0 0 {name=l34 sig_type=std_logic lab=R1}
+T {M2 16 W 1 L 4 units, twice the current of M1 at 16 times its width, about 75 mV on R} 560 -360 0 0 0.25 0.25 {}
+T {R 100 segments of W 0.35 L 43, 4300 um in all, tap at the fiftieth for the wake detector} 900 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=RA[49:0] W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -680 0 0 {name=l33 sig_type=std_logic lab=NRES,RU[48:0]}
+C {lab_pin.sym} 900 -620 0 0 {name=l34 sig_type=std_logic lab=RU[48:0],TAP}
 C {lab_pin.sym} 880 -650 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 -650 0 0 {name=R1 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 -680 0 0 {name=l36 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 1020 -620 0 0 {name=l37 sig_type=std_logic lab=R2}
-C {lab_pin.sym} 1000 -650 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1140 -650 0 0 {name=R2 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 -680 0 0 {name=l39 sig_type=std_logic lab=R2}
-C {lab_pin.sym} 1140 -620 0 0 {name=l40 sig_type=std_logic lab=R3}
-C {lab_pin.sym} 1120 -650 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1260 -650 0 0 {name=R3 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 -680 0 0 {name=l42 sig_type=std_logic lab=R3}
-C {lab_pin.sym} 1260 -620 0 0 {name=l43 sig_type=std_logic lab=R4}
-C {lab_pin.sym} 1240 -650 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1380 -650 0 0 {name=R4 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1380 -680 0 0 {name=l45 sig_type=std_logic lab=R4}
-C {lab_pin.sym} 1380 -620 0 0 {name=l46 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1360 -650 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 -650 0 0 {name=R5 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -680 0 0 {name=l48 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1500 -620 0 0 {name=l49 sig_type=std_logic lab=R6}
-C {lab_pin.sym} 1480 -650 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1620 -650 0 0 {name=R6 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -680 0 0 {name=l51 sig_type=std_logic lab=R6}
-C {lab_pin.sym} 1620 -620 0 0 {name=l52 sig_type=std_logic lab=R7}
-C {lab_pin.sym} 1600 -650 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1740 -650 0 0 {name=R7 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 -680 0 0 {name=l54 sig_type=std_logic lab=R7}
-C {lab_pin.sym} 1740 -620 0 0 {name=l55 sig_type=std_logic lab=R8}
-C {lab_pin.sym} 1720 -650 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1860 -650 0 0 {name=R8 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1860 -680 0 0 {name=l57 sig_type=std_logic lab=R8}
-C {lab_pin.sym} 1860 -620 0 0 {name=l58 sig_type=std_logic lab=R9}
-C {lab_pin.sym} 1840 -650 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1980 -650 0 0 {name=R9 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1980 -680 0 0 {name=l60 sig_type=std_logic lab=R9}
-C {lab_pin.sym} 1980 -620 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1960 -650 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -650 0 0 {name=RB[49:0] W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -680 0 0 {name=l36 sig_type=std_logic lab=TAP,RL[48:0]}
+C {lab_pin.sym} 1100 -620 0 0 {name=l37 sig_type=std_logic lab=RL[48:0],VSS}
+C {lab_pin.sym} 1080 -650 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {Start-up} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MS0 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l63 sig_type=std_logic lab=PBIAS}
@@ -242,16 +210,3 @@ C {lab_pin.sym} 2180 750 0 0 {name=l148 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2220 780 0 0 {name=l149 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 750 0 0 {name=l150 sig_type=std_logic lab=VSS}
 T {disabled, DBIAS to VSS} 2260 740 0 0 0.25 0.25 {}
-T {Estimated wire loads: PBIAS, NBIAS, DBIAS and AWAKE run about 200 um to the DAC, core, detector and logic, 5 fF each.} 0 1400 0 0 0.3 0.3 {}
-C {capa.sym} 100 1500 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 1470 0 0 {name=l151 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 100 1530 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {capa.sym} 250 1500 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 250 1470 0 0 {name=l153 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 250 1530 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 1500 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 1470 0 0 {name=l155 sig_type=std_logic lab=DBIAS}
-C {lab_pin.sym} 400 1530 0 0 {name=l156 sig_type=std_logic lab=VSS}
-C {capa.sym} 550 1500 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 550 1470 0 0 {name=l157 sig_type=std_logic lab=AWAKE}
-C {lab_pin.sym} 550 1530 0 0 {name=l158 sig_type=std_logic lab=VSS}
