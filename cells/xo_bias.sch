@@ -64,12 +64,12 @@ C {lab_pin.sym} 480 -350 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 520 -320 0 0 {name=l31 sig_type=std_logic lab=NRES}
 C {lab_pin.sym} 520 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {M2 16 W 1 L 4 units, twice the current of M1 at 16 times its width, about 75 mV on R} 560 -360 0 0 0.25 0.25 {}
-T {R 100 segments of W 0.35 L 43, 4300 um in all, tap at the fiftieth for the wake detector} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=RA[49:0] W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+T {R 100 segments of W 0.35 L 36.45, 3645 um in all for 8.5 nA with M2 of W 1 units, tap at the fiftieth for the wake detector} 900 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=RA[49:0] W=0.35 L=36.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -680 0 0 {name=l33 sig_type=std_logic lab=NRES,RU[48:0]}
 C {lab_pin.sym} 900 -620 0 0 {name=l34 sig_type=std_logic lab=RU[48:0],TAP}
 C {lab_pin.sym} 880 -650 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -650 0 0 {name=RB[49:0] W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -650 0 0 {name=RB[49:0] W=0.35 L=36.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -680 0 0 {name=l36 sig_type=std_logic lab=TAP,RL[48:0]}
 C {lab_pin.sym} 1100 -620 0 0 {name=l37 sig_type=std_logic lab=RL[48:0],VSS}
 C {lab_pin.sym} 1080 -650 0 0 {name=l38 sig_type=std_logic lab=VSS}

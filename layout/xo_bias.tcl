@@ -112,23 +112,24 @@ array set set_of {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# Resistor: 100 segments of L 43 and a dummy at each end, 0.83 um apart
+# Resistor: 100 segments of L 36.45 and a dummy at each end, 0.83 um apart.
+# A head's metal1 ends 2.13 um past the body, which is 0.16 um short of L.
+set res_length  36.45
 set res_x       45.0
-set res_y       23.58
 set res_pitch   0.83
-set res_head    23.55
+set res_head    [expr {($res_length - 0.16) / 2.0 + 2.13}]
+set res_y       [expr {$res_head + 0.03}]
 set res_first   [expr {$res_x - 50.5 * $res_pitch}]
 set res_top     [expr {$res_y + $res_head}]
 set res_bottom  [expr {$res_y - $res_head}]
 
-set row_y(1) 52.2
-set row_y(2) 60.4
-set row_y(3) 67.5
-set row_y(4) 73.6
-
 # First track of each channel. Channel 0 lies under row 1, channel k over
 # row k.
-set channel_y(0) 48.6
+set channel_y(0) [expr {$res_top + 1.47}]
+set row_y(1)     [expr {$channel_y(0) + 3.6}]
+set row_y(2)     [expr {$row_y(1) + 8.2}]
+set row_y(3)     [expr {$row_y(2) + 7.1}]
+set row_y(4)     [expr {$row_y(3) + 6.1}]
 set channel_y(1) [expr {$row_y(1) + 2.2}]
 set channel_y(2) [expr {$row_y(2) + 2.2}]
 set channel_y(3) [expr {$row_y(3) + 2.2}]
@@ -279,7 +280,7 @@ bridge 3 132.03 132.97 -0.680 0.320
 # ----------------------------------------------------------------------------
 # Resistor string
 # ----------------------------------------------------------------------------
-device R res_high_po_0p35 {w 0.35 l 43 nx 102 guard 0} $res_x $res_y
+device R res_high_po_0p35 [list w 0.35 l $res_length nx 102 guard 0] $res_x $res_y
 
 proc segment_x {k} {
     global res_first res_pitch
@@ -402,8 +403,9 @@ dict for {key points} $reach {
 # ----------------------------------------------------------------------------
 # Ports and inner net names
 # ----------------------------------------------------------------------------
-port_label VDD   metal1 [expr {$x_vdd_rail - 0.2}] 71.0 [expr {$x_vdd_rail + 0.2}] 71.4
-port_label VSS   metal1 [expr {$x_vss_rail - 0.2}] 30.0 [expr {$x_vss_rail + 0.2}] 30.4
+port_label VDD   metal1 [expr {$x_vdd_rail - 0.2}] [expr {$row_y(3) + 3.5}] \
+    [expr {$x_vdd_rail + 0.2}] [expr {$row_y(3) + 3.9}]
+port_label VSS   metal1 [expr {$x_vss_rail - 0.2}] $res_y [expr {$x_vss_rail + 0.2}] [expr {$res_y + 0.4}]
 foreach net {EN PBIAS NBIAS DBIAS AWAKE} {
     set x [lindex [lsearch -index 0 -inline $spines $net] 1]
     port_label $net metal3 [expr {$x - 0.2}] [expr {$spine_y($net) - 0.3}] \
