@@ -63,10 +63,25 @@ Rsrc_l  ramp_l  vdd_l  2
 Xbuf_a  awake_a  0  0  vdd_l  vdd_l  awake_buf_a  sky130_fd_sc_hd__buf_1
 Xbuf_b  awake_b  0  0  vdd_l  vdd_l  awake_buf_b  sky130_fd_sc_hd__buf_1
 
+* ----------------------------------------------------------------------------
+* Injector replicas
+* ----------------------------------------------------------------------------
+* The extracted cell renumbers its devices, so MS1 can't be probed by name.
+* A copy of MS1 sees its drain and gate voltages through ideal followers, and
+* its channel current is the injection.
+Est_a   st1_a  0  xa.st1     0  1
+Esb_a   sb_a   0  xa.senseb  0  1
+Xrep_a  st1_a  sb_a  0  0  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+Est_b   st1_b  0  xb.st1     0  1
+Esb_b   sb_b   0  xb.senseb  0  1
+Xrep_b  st1_b  sb_b  0  0  sky130_fd_pr__nfet_01v8  W=0.42 L=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 save vdd_a vdd_b en_b awake_a awake_b i(vunit_a) i(vunit_b) i(vsrc_a) i(vsrc_b)
-+ @m.xa.xms1.msky130_fd_pr__nfet_01v8[id] @m.xb.xms1.msky130_fd_pr__nfet_01v8[id]
++ @m.xrep_a.msky130_fd_pr__nfet_01v8[id] @m.xrep_b.msky130_fd_pr__nfet_01v8[id]
 tran 100n 1000u 0 100n
 
 * ----------------------------------------------------------------------------
@@ -101,8 +116,8 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let inject_a = abs(@m.xa.xms1.msky130_fd_pr__nfet_01v8[id][n-1])*1e9
-let inject_b = abs(@m.xb.xms1.msky130_fd_pr__nfet_01v8[id][n-1])*1e9
+let inject_a = abs(@m.xrep_a.msky130_fd_pr__nfet_01v8[id][n-1])*1e9
+let inject_b = abs(@m.xrep_b.msky130_fd_pr__nfet_01v8[id][n-1])*1e9
 let inject   = inject_a
 if inject_b > inject_a
   let inject = inject_b
