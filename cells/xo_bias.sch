@@ -64,14 +64,14 @@ C {lab_pin.sym} 480 -350 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 520 -320 0 0 {name=l31 sig_type=std_logic lab=NRES}
 C {lab_pin.sym} 520 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {M2 16 W 1 L 4 units, twice the current of M1 at 16 times its width, about 75 mV on R} 560 -360 0 0 0.25 0.25 {}
-T {R 100 segments of W 0.35 L 36.45, 3645 um in all for 8.5 nA with M2 of W 1 units, tap at the fiftieth for the wake detector} 900 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=RA[49:0] W=0.35 L=36.45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -680 0 0 {name=l33 sig_type=std_logic lab=NRES,RU[48:0]}
-C {lab_pin.sym} 900 -620 0 0 {name=l34 sig_type=std_logic lab=RU[48:0],TAP}
+T {R 160 segments of W 0.35 L 22.42, 3587 um in all for 8.5 nA with M2 of W 1 units, tap at the eightieth for the wake detector} 900 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -650 0 0 {name=RA[79:0] W=0.35 L=22.42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -680 0 0 {name=l33 sig_type=std_logic lab=NRES,RU[78:0]}
+C {lab_pin.sym} 900 -620 0 0 {name=l34 sig_type=std_logic lab=RU[78:0],TAP}
 C {lab_pin.sym} 880 -650 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -650 0 0 {name=RB[49:0] W=0.35 L=36.45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 -680 0 0 {name=l36 sig_type=std_logic lab=TAP,RL[48:0]}
-C {lab_pin.sym} 1100 -620 0 0 {name=l37 sig_type=std_logic lab=RL[48:0],VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -650 0 0 {name=RB[79:0] W=0.35 L=22.42 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 -680 0 0 {name=l36 sig_type=std_logic lab=TAP,RL[78:0]}
+C {lab_pin.sym} 1100 -620 0 0 {name=l37 sig_type=std_logic lab=RL[78:0],VSS}
 C {lab_pin.sym} 1080 -650 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {Start-up} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MS0 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -112,14 +112,15 @@ array set set_of {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# Resistor: 100 segments of L 36.45 and a dummy at each end, 0.83 um apart.
-# A head's metal1 ends 2.13 um past the body, which is 0.16 um short of L.
-set res_length  36.45
-set res_x       45.0
-set res_pitch   0.83
-set res_head    [expr {($res_length - 0.16) / 2.0 + 2.13}]
-set res_y       [expr {$res_head + 0.03}]
-set res_first   [expr {$res_x - 50.5 * $res_pitch}]
+# Resistor: 160 segments and a dummy at each end, 0.83 um apart. A head's
+# metal1 ends 2.13 um past the body, which is 0.16 um short of L.
+set res_segments 160
+set res_length   22.42
+set res_x        70.0
+set res_pitch    0.83
+set res_head     [expr {($res_length - 0.16) / 2.0 + 2.13}]
+set res_y        [expr {$res_head + 0.03}]
+set res_first    [expr {$res_x - ($res_segments + 1) / 2.0 * $res_pitch}]
 set res_top     [expr {$res_y + $res_head}]
 set res_bottom  [expr {$res_y - $res_head}]
 
@@ -167,7 +168,7 @@ proc reach {channel net x} {
 set x_vss_rail   0.0
 set x_vdd_rail   139.0
 set x_strap      99.5
-set x_res_rail   88.5
+set x_res_rail   138.4
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -280,16 +281,18 @@ bridge 3 132.03 132.97 -0.680 0.320
 # ----------------------------------------------------------------------------
 # Resistor string
 # ----------------------------------------------------------------------------
-device R res_high_po_0p35 [list w 0.35 l $res_length nx 102 guard 0] $res_x $res_y
+device R res_high_po_0p35 [list w 0.35 l $res_length nx [expr {$res_segments + 2}] guard 0] \
+    $res_x $res_y
 
 proc segment_x {k} {
     global res_first res_pitch
     return [expr {$res_first + $k * $res_pitch}]
 }
 
-# Segments 1 to 100 in series, joined at the bottom after odd segments and at
-# the top after even ones, so NRES, TAP and VSS all leave from the top.
-for {set k 1} {$k < 100} {incr k} {
+# Segments in series, joined at the bottom after odd segments and at the top
+# after even ones, so NRES, TAP and VSS all leave from the top.
+set last $res_segments
+for {set k 1} {$k < $last} {incr k} {
     set x1 [expr {[segment_x $k] - 0.125}]
     set x2 [expr {[segment_x [expr {$k + 1}]] + 0.125}]
     if {$k % 2} {
@@ -299,7 +302,7 @@ for {set k 1} {$k < 100} {incr k} {
     }
 }
 
-# NRES from segment 1, TAP from the joint of segments 50 and 51
+# NRES from segment 1, TAP from the joint at the middle of the string
 set x_nres [segment_x 1]
 vwire metal1 $x_nres [expr {$res_top - 0.3}] [track_y 0 NRES]
 via1 $x_nres [track_y 0 NRES]
@@ -308,14 +311,14 @@ vwire metal1 $res_x [expr {$res_top - 0.3}] [track_y 0 TAP]
 via1 $res_x [track_y 0 TAP]
 reach 0 TAP $res_x
 
-# Dummy segments, both heads on VSS; segment 100 ends on the right dummy
+# Dummy segments, both heads on VSS; the last segment ends on the right dummy
 set x0 [segment_x 0]
 rect metal1 $x_vss_rail [expr {$res_bottom + 0.5}] [expr {$x0 + 0.125}] [expr {$res_bottom + 0.8}]
 rect metal1 $x_vss_rail [expr {$res_top - 0.8}] [expr {$x0 + 0.125}] [expr {$res_top - 0.5}]
-set x101 [segment_x 101]
-rect metal1 [expr {[segment_x 100] - 0.125}] [expr {$res_top - 0.3}] [expr {$x101 + 0.125}] $res_top
-rect metal1 [expr {$x101 - 0.125}] [expr {$res_bottom + 0.5}] $x_res_rail [expr {$res_bottom + 0.8}]
-rect metal1 [expr {$x101 - 0.125}] [expr {$res_top - 0.8}] $x_res_rail [expr {$res_top - 0.5}]
+set x_dummy [segment_x [expr {$last + 1}]]
+rect metal1 [expr {[segment_x $last] - 0.125}] [expr {$res_top - 0.3}] [expr {$x_dummy + 0.125}] $res_top
+rect metal1 [expr {$x_dummy - 0.125}] [expr {$res_bottom + 0.5}] $x_res_rail [expr {$res_bottom + 0.8}]
+rect metal1 [expr {$x_dummy - 0.125}] [expr {$res_top - 0.8}] $x_res_rail [expr {$res_top - 0.5}]
 vwire metal1 $x_res_rail [expr {$res_bottom + 0.5}] [track_y 0 VSS] 0.4
 via1 $x_res_rail [track_y 0 VSS]
 reach 0 VSS $x_res_rail
