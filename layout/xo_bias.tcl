@@ -1,11 +1,11 @@
 # ============================================================================
 # xo_bias.tcl               layout of the beta-multiplier current reference
 # ============================================================================
-# The resistor string lies at the bottom, the matched core in the middle
-# columns above it and the start-up, wake detector and enable devices in a
-# block of their own on the right. Each row sends its sources and drains down
-# and its gates up into the metal2 tracks of the channel beside it, and
-# metal3 spines join a net's tracks in different channels.
+# The resistor string lies at the bottom, the matched core on the left above
+# it and the start-up, wake detector and enable devices in a block of their
+# own on the right. Each row sends its sources and drains down and its gates
+# up into the metal2 tracks of the channel beside it, and metal3 spines join
+# a net's tracks in different channels.
 
 # Magic loads an xo_bias.mag left by an earlier run and draws over it, so
 # remove it first.
