@@ -56,7 +56,7 @@ C {lab_pin.sym} 840 -760 0 0 {name=lMMg lab=XM}
 C {lab_pin.sym} 880 -730 0 0 {name=lMMb2 lab=VSS}
 C {lab_pin.sym} 880 -760 0 0 {name=lMMk lab=VM}
 T {Five-transistor comparator with NMOS inputs, which sit near 1 V. The mirror diode is eleven 1/4 units against one and MN2 is four 4/2 units against one, so OUT rises once Vm - Vv exceeds nUT ln(44).} 0 -660 0 0 0.25 0.25 {}
-T {Tail 1/16 on DBIAS, 3.0 nA at tt, through the EN switch MNS. The comparator only follows VV's droop, so the mean path's tail takes the current saved here.} 0 -640 0 0 0.25 0.25 {}
+T {Tail 0.5/16 on DBIAS, 1.5 nA at tt, through the EN switch MNS. The comparator only follows VV's droop, so the mean path's tail takes the current saved here.} 0 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MP1[10:0] W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 0 {name=lMP150t lab=VDD}
 C {lab_pin.sym} -20 -560 0 0 {name=lMP150g lab=MD}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 120 -350 0 0 {name=lMNSt lab=TAIL}
 C {lab_pin.sym} 80 -320 0 0 {name=lMNSg lab=EN}
 C {lab_pin.sym} 120 -290 0 0 {name=lMNSb2 lab=TS}
 C {lab_pin.sym} 120 -320 0 0 {name=lMNSk lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MNT W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MNT W=0.5 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -250 0 0 {name=lMNTt lab=TS}
 C {lab_pin.sym} 80 -220 0 0 {name=lMNTg lab=DBIAS}
 C {lab_pin.sym} 120 -190 0 0 {name=lMNTb2 lab=VSS}
