@@ -18,7 +18,6 @@ from quartz.crystal import F_NOMINAL
 ROOT      = deck.ROOT
 PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-SCHEMATIC = ["xo_bias", "xo_detector", "xo_squarer"]
 OSDI      = ROOT / "build" / "model" / "xo_core.osdi"
 OMEGA     = 2 * math.pi * F_NOMINAL
 
@@ -69,8 +68,6 @@ class Setup:
             if not extracted.is_file():
                 raise SimulationError(f"{extracted} is missing (make extracted)")
             lines.append(f".include {extracted}")
-        for cell in SCHEMATIC:
-            lines.append(f".include {ROOT / 'build' / 'netlist' / f'{cell}.spice'}")
         return cls(Path(folder), corner, lines)
 
     def child(self, name):

@@ -23,7 +23,7 @@ OUTPUT            = ROOT / "doc" / "datasheet"
 DEFAULT_RUN       = "build/signoff/xo"
 CORNERS           = ("tt", "ss", "ff")
 STARTUP_CORNER    = "ss"
-DRAWN             = ("xo_pierce", "xo_dac", "xo_loadcap")
+DRAWN             = ("xo_bias", "xo_dac", "xo_pierce", "xo_loadcap", "xo_detector", "xo_squarer")
 CODES             = range(1, 16)
 SIGMAS            = 3
 WAIT_CYCLES       = {0: 32, 1: 512, 2: 8192, 3: 32768}    # crystal cycles by wait_select
@@ -43,24 +43,22 @@ class DatasheetError(RuntimeError):
 # What each figure was simulated on
 # ----------------------------------------------------------------------------
 MODEL      = "model"
-CORE       = "extracted core"
-CORE_REST  = "extracted core, other blocks schematic"
-SCHEMATIC  = "schematic"
+LEAVES     = "extracted leaves"
 
 BENCH_SOURCES = {
-    "model":           "model against extracted core",
+    "model":           "model against extracted leaves",
     "startup":         MODEL,
-    "zin":             CORE,
-    "power":           CORE_REST,
-    "clock":           CORE_REST,
-    "ripple":          CORE_REST,
-    "run":             CORE_REST,
-    "reference_start": SCHEMATIC,
-    "reference_loop":  SCHEMATIC,
-    "squarer_start":   SCHEMATIC,
-    "squarer_drive":   SCHEMATIC,
-    "detector":        SCHEMATIC,
-    "dac":             "extracted DAC, schematic reference",
+    "zin":             LEAVES,
+    "power":           LEAVES,
+    "clock":           LEAVES,
+    "ripple":          LEAVES,
+    "run":             LEAVES,
+    "reference_start": LEAVES,
+    "reference_loop":  LEAVES,
+    "squarer_start":   LEAVES,
+    "squarer_drive":   LEAVES,
+    "detector":        LEAVES,
+    "dac":             LEAVES,
     "logic":           "search RTL around the model",
     "flow":            "routed search",
 }
@@ -70,10 +68,10 @@ BENCH_SOURCES = {
 FIGURE_SOURCES = {
     "calibrate.amplitude_mv":         MODEL,
     "calibrate.held_margin_mv":       MODEL,
-    "calibrate.rneg_kohm":            CORE,
-    "calibrate.threshold_sigma_mv":   SCHEMATIC,
-    "calibrate.samples_high_at_zero": SCHEMATIC,
-    "calibrate.samples_low_at_full":  SCHEMATIC,
+    "calibrate.rneg_kohm":            LEAVES,
+    "calibrate.threshold_sigma_mv":   LEAVES,
+    "calibrate.samples_high_at_zero": LEAVES,
+    "calibrate.samples_low_at_full":  LEAVES,
     "logic.unknown_outputs":          "search RTL",
 }
 
@@ -165,9 +163,9 @@ def read_values(path, rows):
 
 
 def check_netlists(row, found):
-    """A row said to run on a schematic must have run on one."""
-    if "schematic" in source(row) and all(netlist == "configured" for *_, netlist in found):
-        raise DatasheetError(f"row {row['name']} ran on no schematic, so its source is out of date")
+    """A row said to run on extracted leaves must have run on no schematic."""
+    if "extracted" in source(row) and any(netlist == "schematic" for *_, netlist in found):
+        raise DatasheetError(f"row {row['name']} ran on a schematic, so its source is out of date")
 
 
 # ----------------------------------------------------------------------------

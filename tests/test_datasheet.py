@@ -50,9 +50,15 @@ def test_missing_row_is_not_measured(rows, values):
 def test_missed_and_stretch_rows_are_marked(rows, values):
     table = {cells[0] + cells[1]: cells for cells in datasheet.characteristics_rows(list(rows.values()), values)}
     calibrated = table[rows["rneg_calibrated"]["about"] + "at least 150"]
-    assert calibrated[2:] == ["140 (missed)", "tt", "kΩ", "extracted core"]
+    assert calibrated[2:] == ["140 (missed)", "tt", "kΩ", "extracted leaves"]
     stretch = table[rows["power_stretch"]["about"] + "at most 0.6 (stretch)"]
-    assert stretch[2:] == ["0.45", "tt", "µW", "extracted core, other blocks schematic"]
+    assert stretch[2:] == ["0.45", "tt", "µW", "extracted leaves"]
+
+
+def test_schematic_run_of_a_drawn_row_fails(rows):
+    duty = dict(rows["duty"])
+    with pytest.raises(DatasheetError, match="ran on a schematic"):
+        datasheet.characteristics_rows([duty], {"duty": [(52.0, "tt", "schematic")]})
 
 
 def test_garbled_values_fail(rows):
