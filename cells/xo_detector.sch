@@ -27,7 +27,7 @@ C {lab_pin.sym} 130 -1040 0 0 {name=lMPUg lab=EN}
 C {lab_pin.sym} 170 -1010 0 0 {name=lMPUb2 lab=PB}
 C {lab_pin.sym} 170 -1040 0 0 {name=lMPUk lab=VDD}
 T {Valley follower. MV 0.42/4 with its body on its source carries 2.1 nA from four 1/16 sources, so its current density is 38 times that of MM.} 400 -1100 0 0 0.25 0.25 {}
-T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys.} 400 -1080 0 0 0.25 0.25 {}
+T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys. Four 19 x 19 units, since the kit draws at most 30 x 30.} 400 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=MPV[3:0] W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -1030 0 0 {name=lMPV30t lab=VDD}
 C {lab_pin.sym} 440 -1000 0 0 {name=lMPV30g lab=PB}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 480 -890 0 0 {name=lMVt lab=VV}
 C {lab_pin.sym} 440 -860 0 0 {name=lMVg lab=XI}
 C {lab_pin.sym} 480 -830 0 0 {name=lMVb2 lab=VSS}
 C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV[3:0] model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
 C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
 T {Mean follower. MM 4/4 from one 1/16 source, kept small so that its gate adds little load to XM. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
@@ -196,8 +196,8 @@ C {lab_pin.sym} 2420 -450 0 0 {name=lMOA4t lab=OA3}
 C {lab_pin.sym} 2380 -420 0 0 {name=lMOA4g lab=DA}
 C {lab_pin.sym} 2420 -390 0 0 {name=lMOA4b2 lab=VSS}
 C {lab_pin.sym} 2420 -420 0 0 {name=lMOA4k lab=VSS}
-T {CA 40 x 40 about 3.3 pF, which holds XM's ripple under half its limit at ff with the sixfold tail} 2000 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {CA four 20 x 20 units, about 3.3 pF, which holds XM's ripple under half its limit at ff with the sixfold tail} 2000 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA[3:0] model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -990 0 0 {name=lCAa lab=XA}
 C {lab_pin.sym} 2600 -930 0 0 {name=lCAb lab=VSS}
 T {MTB 1/16, about 0.5 nA, a pole near 1.2 kHz with CM that cuts XA's ripple more than 25 times} 2900 -1080 0 0 0.25 0.25 {}
@@ -267,10 +267,10 @@ C {ipin.sym} 1700 -1010 0 0 {name=pEN lab=EN}
 C {ipin.sym} 1700 -980 0 0 {name=pDBIAS lab=DBIAS}
 C {opin.sym} 1700 -950 0 0 {name=pAMP_OK lab=AMP_OK}
 T {Bypasses. PB to VDD and DBIAS to VSS, so that XI, TA or a clock coupling a fraction of a femtofarad moves the tail currents by well under 1 % (design review P2 and P3).} 1100 -1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -960 0 0 {name=CPB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -960 0 0 {name=CPB[3:0] model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -990 0 0 {name=lCPBa lab=PB}
 C {lab_pin.sym} 1200 -930 0 0 {name=lCPBb lab=VDD}
-T {CPB 40 x 40 about 3.3 pF, a corner near 7 kHz with MPD} 1100 -1080 0 0 0.25 0.25 {}
+T {CPB four 20 x 20 units, about 3.3 pF, a corner near 7 kHz with MPD} 1100 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -960 0 0 {name=CDB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -990 0 0 {name=lCDBa lab=DBIAS}
 C {lab_pin.sym} 1400 -930 0 0 {name=lCDBb lab=VSS}
