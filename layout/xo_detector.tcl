@@ -66,7 +66,7 @@ proc mcon {x y} {
 proc tap {kind y x1 x2} {
     rect ${kind}subdiff [expr {$x1}] [expr {$y - 0.205}] [expr {$x2}] [expr {$y + 0.205}]
     rect ${kind}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 + 0.08}] [expr {$y - 0.085}] [expr {$x2 - 0.08}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
@@ -367,42 +367,54 @@ unit MFB p1 2 8  193.29 "" XM  right
 # ----------------------------------------------------------------------------
 # Valley follower and first mean transconductor
 # ----------------------------------------------------------------------------
-# MIA and MFA share their source diffusion TA, and three two-finger MTA
-# devices stand under it with their drains on one column, so that TA is one
-# short metal2 column. XI comes in on metal1 along the gate row of MV and MIA.
-set ta_x  18.5
+# MIA and MFA share their source diffusion TA. The six MTA units stand under
+# them in three rows of two, drains facing a TA column of metal1 between the
+# rows. Each drain contact is drawn without metal1 and reaches the column on
+# locali, so that TA keeps its metal away from the PB gates (design review
+# P1 and P2). XI comes in on metal1 along the gate row of MV and MIA.
+set ta_x  19.3
 set ta_y  40.0
 set xi_y  [expr {$ta_y + 0.82}]
 set mv_x  4.5
-place MIA sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1 guard 0 topc 1 botc 0} [expr {$ta_x - 2.145}] [expr {$ta_y + 0.18}]
-place MFA sky130_fd_pr__pfet_01v8 {w 1 l 4 nf 1 guard 0 topc 1 botc 0} [expr {$ta_x + 2.145}] [expr {$ta_y + 0.18}]
+set pair  {w 1 l 4 nf 1 guard 0 topc 1 botc 0}
+place MIA sky130_fd_pr__pfet_01v8 $pair [expr {$ta_x - 2.145}] [expr {$ta_y + 0.18}]
+place MFA sky130_fd_pr__pfet_01v8 $pair [expr {$ta_x + 2.145}] [expr {$ta_y + 0.18}]
 for {set k 1} {$k <= 3} {incr k} {
-    set yk [expr {$ta_y - 2.0 * $k}]
-    place MTA$k sky130_fd_pr__pfet_01v8 {w 1 l 8 nf 2 guard 0 topc 1 botc 0} $ta_x [expr {$yk + 0.18}]
-    via1 $ta_x $yk
+    set yk [expr {$ta_y - 1.0 - 2.0 * $k}]
+    place MTA${k}L sky130_fd_pr__pfet_01v8 {w 1 l 8 nf 1 guard 0 topc 1 botc 0 viasrc 0} \
+        [expr {$ta_x - 5.045}] [expr {$yk + 0.18}]
+    place MTA${k}R sky130_fd_pr__pfet_01v8 {w 1 l 8 nf 1 guard 0 topc 1 botc 0 viadrn 0} \
+        [expr {$ta_x + 5.045}] [expr {$yk + 0.18}]
+    rect locali [expr {$ta_x - 0.985}] [expr {$yk - 0.15}] [expr {$ta_x + 0.985}] [expr {$yk + 0.15}]
+    mcon $ta_x $yk
     foreach side {-1 1} {
         # gate to PB, outer source to VDD
-        via1 [expr {$ta_x + $side * 6.0}] [expr {$yk + 0.82}]
-        rect metal1 [expr {$ta_x + $side * 8.175}] [expr {$yk - 0.5}] \
-            [expr {$ta_x + $side * 8.865}] [expr {$yk + 0.3}]
+        via1 [expr {$ta_x + $side * 5.045}] [expr {$yk + 0.82}]
+        rect metal1 [expr {$ta_x + $side * 9.075}] [expr {$yk - 0.5}] \
+            [expr {$ta_x + $side * 9.765}] [expr {$yk + 0.3}]
     }
 }
-via1 $ta_x $ta_y
-vwire metal2 $ta_x [expr {$ta_y - 6.16}] [expr {$ta_y + 0.16}] 0.28
-label_on TA metal2 $ta_x [expr {$ta_y - 1.0}]
+vwire metal1 $ta_x [expr {$ta_y - 7.145}] [expr {$ta_y - 0.3}]
+label_on TA metal1 $ta_x [expr {$ta_y - 1.0}]
+
+# VDD shields either side of the TA column, down to the cluster's strap
+foreach side {-1 1} {
+    vwire metal1 [expr {$ta_x + $side * 0.6}] [expr {$ta_y - 8.3}] [expr {$ta_y - 2.0}]
+}
 
 # MFA as a diode
-rect metal1 [expr {$ta_x + 3.9}] [expr {$ta_y + 0.2}] [expr {$ta_x + 4.405}] [expr {$ta_y + 0.935}]
+rect metal1 [expr {$ta_x + 3.9}] [expr {$ta_y - 0.2}] [expr {$ta_x + 4.405}] [expr {$ta_y + 0.935}]
 
-# cluster well, tap and VDD columns
-set ta_tap [expr {$ta_y - 7.3}]
-rect nwell [expr {$ta_x - 9.1}] [expr {$ta_tap - 0.4}] [expr {$ta_x + 9.1}] [expr {$ta_y + 1.3}]
-tap n $ta_tap [expr {$ta_x - 8.5}] [expr {$ta_x + 8.5}]
-strap $ta_tap [expr {$ta_x - 8.9}] 28.92
+# cluster well, tap and VDD columns; the right column also joins the PMOS
+# rows' straps
+set ta_tap [expr {$ta_y - 8.3}]
+rect nwell [expr {$ta_x - 9.55}] [expr {$ta_tap - 0.4}] [expr {$ta_x + 9.55}] [expr {$ta_y + 1.3}]
+tap n $ta_tap [expr {$ta_x - 9.3}] [expr {$ta_x + 9.3}]
+strap $ta_tap [expr {$ta_x - 9.8}] 28.92
 foreach side {-1 1} {
-    vwire metal1 [expr {$ta_x + $side * 8.75}] $ta_tap [expr {$ta_y - 1.7}]
-    vwire metal2 [expr {$ta_x + $side * 6.0}] [expr {[track_y p2.gc PB] - 0.16}] [expr {$ta_y - 1.02}] 0.32
-    touch p2.gc PB [expr {$ta_x + $side * 6.0}]
+    vwire metal1 [expr {$ta_x + $side * 9.65}] [expr {$side > 0 ? [row_value p2 strap] - 0.145 : $ta_tap}] [expr {$ta_y - 2.7}]
+    vwire metal2 [expr {$ta_x + $side * 5.045}] [expr {[track_y p2.gc PB] - 0.16}] [expr {$ta_y - 2.02}] 0.32
+    touch p2.gc PB [expr {$ta_x + $side * 5.045}]
 }
 
 # MV in its own well, body on its source VV
@@ -425,51 +437,61 @@ stack [expr {$ta_x + 4.29}] $ta_y
 # ----------------------------------------------------------------------------
 # Each top plate comes down on metal4 to a via3 on its riser, below the row.
 # The kit's two-by-two arrays join their units in columns only, so a metal4
-# bar under each array joins its two top-plate columns and a metal3 square at
-# its centre joins its four bottom plates. The bottom plates of CA, CV, CDB
-# and CM join a VSS bar above the row; CPB's bottom plate goes to VDD through
-# its own riser.
+# bar under each array joins its two top-plate columns. The bottom plates are
+# reached only through the kit's metal4 walls, since metal3 beside a plate
+# must keep 1.34 um from it: the walls of CA, CV, CDB and CM rise to a VSS
+# bar above the row, and CPB's two walls join above it and go down to VDD.
 set cap_base 46.5
-set via_y    45.2
+set via_y    45.0
+set cpb_bar  89.7
+set vss_bar  90.8
 set mim sky130_fd_pr__cap_mim_m3_1
 
-# name  parameters  centre x  centre y  riser x  top-plate columns (array)
+# name  parameters  centre  riser x  top-plate columns  walls  wall reach
 set caps {
-    CA  {w 20 l 20 nx 2 ny 2} 23.46  67.5 35.0  {-12.26 10.8}
-    CV  {w 19 l 19 nx 2 ny 2} 69.36  66.5 50.0  {-11.76 10.3}
-    CDB {w 20 l 20}           103.73 56.7 100.0 {}
-    CPB {w 20 l 20 nx 2 ny 2} 139.16 67.5 120.0 {-12.26 10.8}
-    CM  {w 22 l 22}           175.53 57.7 175.0 {}
+    CA  {w 20 l 20 nx 2 ny 2} {23.46 67.5}  35.0  {-12.26 10.8} {-0.86 22.2} 21.6
+    CV  {w 19 l 19 nx 2 ny 2} {69.36 66.5}  50.0  {-11.76 10.3} {-0.86 21.2} 20.6
+    CDB {w 20 l 20}           {103.73 56.7} 100.0 {}            {10.67}      10.14
+    CPB {w 20 l 20 nx 2 ny 2} {139.16 67.5} 120.0 {-12.26 10.8} {-0.86 22.2} 21.6
+    CM  {w 22 l 22}           {175.53 57.7} 175.0 {}            {11.67}      11.14
 }
-foreach {name parameters x y riser_x columns} $caps {
+foreach {name parameters centre riser_x columns walls reach} $caps {
+    lassign $centre x y
     place $name $mim $parameters $x $y
     via3 $riser_x $via_y
     if {$columns eq ""} {
         vwire metal4 $riser_x [expr {$via_y - 0.16}] [expr {$cap_base + 0.9}] 0.4
-        continue
+    } else {
+        set xs [list $riser_x]
+        foreach dx $columns {
+            lappend xs [expr {$x + $dx}]
+            vwire metal4 [expr {$x + $dx}] $via_y [expr {$cap_base - 0.3}] 0.52
+        }
+        hwire metal4 $via_y [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.26}] 0.4
     }
-    set xs [list $riser_x]
-    foreach dx $columns {
-        lappend xs [expr {$x + $dx}]
-        vwire metal4 [expr {$x + $dx}] $via_y [expr {$cap_base - 0.3}] 0.52
+
+    set bar [expr {$name eq "CPB" ? $cpb_bar : $vss_bar}]
+    foreach dx $walls {
+        vwire metal4 [expr {$x + $dx}] [expr {$y + $reach - 0.1}] [expr {$bar + 0.2}] 0.52
     }
-    hwire metal4 $via_y [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.26}] 0.4
-    rect metal3 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
 }
 
-set vss_bar 90.0
-hwire metal3 $vss_bar 1.0 214.4 1.0
-foreach {x top} {6.5 88.5 53.5 86.5 99.5 66.9 171.5 68.9} {
-    rect metal3 [expr {$x - 1.5}] [expr {$top - 0.2}] [expr {$x + 1.5}] $vss_bar
-}
+# CPB's bottom plate
+set cpb_wall [expr {139.16 + 22.2}]
+hwire metal4 $cpb_bar [expr {139.16 - 0.86 - 0.26}] [expr {$cpb_wall + 0.26}] 0.4
+vwire metal4 $cpb_wall $via_y [expr {67.5 - 21.6 + 0.1}] 0.52
+via3 $cpb_wall $via_y
+
+hwire metal4 $vss_bar 1.0 214.4 0.6
+via3 214.0 $vss_bar
 
 # ----------------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------------
 set n1_gc [track_y n1.gc DA]
-riser DA     14.21  [track_y n1.sd DA] $ta_y {n1.sd n1.gc}
-riser XA     22.79  [track_y n1.sd XA] [track_y p1.gc XA] {n1.sd p1.gc}
+riser DA     15.01  [track_y n1.sd DA] $ta_y {n1.sd n1.gc}
+riser XA     23.59  [track_y n1.sd XA] [track_y p1.gc XA] {n1.sd p1.gc}
 riser XA     35.0   [track_y p1.gc XA] $via_y {p1.gc}
 riser VV     [expr {$mv_x + 2.145}] [track_y n2.gc VV] $mv_y {n2.gc}
 riser VV     50.0   [track_y n2.gc VV] $via_y {n2.gc p1.sd}
@@ -510,10 +532,8 @@ rect nwell 31.4 [expr {$p1_strap - 0.5}] 151.8 [expr {$p1_top + 0.9}]
 rect nwell 162.4 [expr {$p1_strap - 0.5}] 197.9 [expr {$p1_top + 0.9}]
 tap n $p1_strap 31.9 151.3
 tap n $p1_strap 162.9 197.4
-strap $p1_strap 28.68 197.4
+strap $p1_strap 28.3 197.4
 
-# VDD column joining the PMOS straps
-vwire metal1 28.8 [expr {$p2_strap - 0.145}] [expr {$p1_strap + 0.145}] 0.3
 
 # VSS from MV, MM and the capacitor bar; VDD to CPB's bottom plate
 set mv_vss [expr {$mv_x - 2.145}]
@@ -523,11 +543,11 @@ touch p1.sd VSS 160.5
 vwire metal3 160.5 $n2_strap [track_y p1.sd VSS] 0.4
 via2 160.5 [track_y p1.sd VSS]
 stack 160.5 $n2_strap
-vwire metal3 214.0 $n1_strap [expr {$vss_bar + 0.5}] 0.4
+vwire metal3 214.0 $n1_strap $vss_bar 0.4
 stack 214.0 $n1_strap
 stack 214.0 $n2_strap
-vwire metal3 150.0 $p1_strap [expr {$cap_base + 0.5}] 0.4
-stack 150.0 $p1_strap
+vwire metal3 $cpb_wall $p1_strap $via_y 0.4
+stack $cpb_wall $p1_strap
 
 # ----------------------------------------------------------------------------
 # Tracks
@@ -547,7 +567,7 @@ label_on EN     metal3 124.0 28.0 4
 label_on DBIAS  metal3 100.0 30.0 5
 label_on AMP_OK metal3 145.0 22.0 6
 label_on PB     metal3 120.0 38.0
-label_on XA     metal3 22.79 20.0
+label_on XA     metal3 23.59 20.0
 label_on XM     metal3 203.0 30.0
 label_on VV     metal3 50.0 30.0
 
