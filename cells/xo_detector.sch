@@ -238,28 +238,6 @@ C {lab_pin.sym} 3320 -650 0 0 {name=lMOB2t lab=OB1}
 C {lab_pin.sym} 3280 -620 0 0 {name=lMOB2g lab=DB}
 C {lab_pin.sym} 3320 -590 0 0 {name=lMOB2b2 lab=VSS}
 C {lab_pin.sym} 3320 -620 0 0 {name=lMOB2k lab=VSS}
-T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT, O1, XA and XM 2 fF, and TA's budget of 5 fF.} 1300 -260 0 0 0.25 0.25 {}
-C {capa.sym} 1300 -160 0 0 {name=CWXI m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 -190 0 0 {name=lwXIa lab=XI}
-C {lab_pin.sym} 1300 -130 0 0 {name=lwXIb lab=VSS}
-C {capa.sym} 1400 -160 0 0 {name=CWVV m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -190 0 0 {name=lwVVa lab=VV}
-C {lab_pin.sym} 1400 -130 0 0 {name=lwVVb lab=VSS}
-C {capa.sym} 1500 -160 0 0 {name=CWVM m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 -190 0 0 {name=lwVMa lab=VM}
-C {lab_pin.sym} 1500 -130 0 0 {name=lwVMb lab=VSS}
-C {capa.sym} 1600 -160 0 0 {name=CWOUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 -190 0 0 {name=lwOUTa lab=OUT}
-C {lab_pin.sym} 1600 -130 0 0 {name=lwOUTb lab=VSS}
-C {capa.sym} 1700 -160 0 0 {name=CWO1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 -190 0 0 {name=lwO1a lab=O1}
-C {lab_pin.sym} 1700 -130 0 0 {name=lwO1b lab=VSS}
-C {capa.sym} 1800 -160 0 0 {name=CWXA m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -190 0 0 {name=lwXAa lab=XA}
-C {lab_pin.sym} 1800 -130 0 0 {name=lwXAb lab=VSS}
-C {capa.sym} 1900 -160 0 0 {name=CWXM m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -190 0 0 {name=lwXMa lab=XM}
-C {lab_pin.sym} 1900 -130 0 0 {name=lwXMb lab=VSS}
 C {iopin.sym} 1700 -1100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 1700 -1070 0 0 {name=pVSS lab=VSS}
 C {ipin.sym} 1700 -1040 0 0 {name=pXI lab=XI}
@@ -275,6 +253,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -960 0 0 {name=CDB model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1400 -990 0 0 {name=lCDBa lab=DBIAS}
 C {lab_pin.sym} 1400 -930 0 0 {name=lCDBb lab=VSS}
 T {CDB 20 x 20 about 0.8 pF} 1100 -1060 0 0 0.25 0.25 {}
-C {capa.sym} 2000 -160 0 0 {name=CWTA m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -190 0 0 {name=lwTAa lab=TA}
-C {lab_pin.sym} 2000 -130 0 0 {name=lwTAb lab=VSS}
