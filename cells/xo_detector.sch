@@ -27,7 +27,7 @@ C {lab_pin.sym} 130 -1040 0 0 {name=lMPUg lab=EN}
 C {lab_pin.sym} 170 -1010 0 0 {name=lMPUb2 lab=PB}
 C {lab_pin.sym} 170 -1040 0 0 {name=lMPUk lab=VDD}
 T {Valley follower. MV 0.42/4 with its body on its source carries 2.1 nA from four 1/16 sources, so its current density is 38 times that of MM.} 400 -1100 0 0 0.25 0.25 {}
-T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys.} 400 -1080 0 0 0.25 0.25 {}
+T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys. Four 19 x 19 units, since the kit draws at most 30 x 30.} 400 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=MPV[3:0] W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -1030 0 0 {name=lMPV30t lab=VDD}
 C {lab_pin.sym} 440 -1000 0 0 {name=lMPV30g lab=PB}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 480 -890 0 0 {name=lMVt lab=VV}
 C {lab_pin.sym} 440 -860 0 0 {name=lMVg lab=XI}
 C {lab_pin.sym} 480 -830 0 0 {name=lMVb2 lab=VSS}
 C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV[3:0] model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
 C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
 T {Mean follower. MM 4/4 from one 1/16 source, kept small so that its gate adds little load to XM. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
@@ -196,8 +196,8 @@ C {lab_pin.sym} 2420 -450 0 0 {name=lMOA4t lab=OA3}
 C {lab_pin.sym} 2380 -420 0 0 {name=lMOA4g lab=DA}
 C {lab_pin.sym} 2420 -390 0 0 {name=lMOA4b2 lab=VSS}
 C {lab_pin.sym} 2420 -420 0 0 {name=lMOA4k lab=VSS}
-T {CA 40 x 40 about 3.3 pF, which holds XM's ripple under half its limit at ff with the sixfold tail} 2000 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {CA four 20 x 20 units, about 3.3 pF, which holds XM's ripple under half its limit at ff with the sixfold tail} 2000 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -960 0 0 {name=CA[3:0] model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -990 0 0 {name=lCAa lab=XA}
 C {lab_pin.sym} 2600 -930 0 0 {name=lCAb lab=VSS}
 T {MTB 1/16, about 0.5 nA, a pole near 1.2 kHz with CM that cuts XA's ripple more than 25 times} 2900 -1080 0 0 0.25 0.25 {}
@@ -238,28 +238,6 @@ C {lab_pin.sym} 3320 -650 0 0 {name=lMOB2t lab=OB1}
 C {lab_pin.sym} 3280 -620 0 0 {name=lMOB2g lab=DB}
 C {lab_pin.sym} 3320 -590 0 0 {name=lMOB2b2 lab=VSS}
 C {lab_pin.sym} 3320 -620 0 0 {name=lMOB2k lab=VSS}
-T {Estimated wire loads: XI 10 fF to the core, VV and VM 3 fF, OUT, O1, XA and XM 2 fF, and TA's budget of 5 fF.} 1300 -260 0 0 0.25 0.25 {}
-C {capa.sym} 1300 -160 0 0 {name=CWXI m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 -190 0 0 {name=lwXIa lab=XI}
-C {lab_pin.sym} 1300 -130 0 0 {name=lwXIb lab=VSS}
-C {capa.sym} 1400 -160 0 0 {name=CWVV m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 -190 0 0 {name=lwVVa lab=VV}
-C {lab_pin.sym} 1400 -130 0 0 {name=lwVVb lab=VSS}
-C {capa.sym} 1500 -160 0 0 {name=CWVM m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 -190 0 0 {name=lwVMa lab=VM}
-C {lab_pin.sym} 1500 -130 0 0 {name=lwVMb lab=VSS}
-C {capa.sym} 1600 -160 0 0 {name=CWOUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 -190 0 0 {name=lwOUTa lab=OUT}
-C {lab_pin.sym} 1600 -130 0 0 {name=lwOUTb lab=VSS}
-C {capa.sym} 1700 -160 0 0 {name=CWO1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1700 -190 0 0 {name=lwO1a lab=O1}
-C {lab_pin.sym} 1700 -130 0 0 {name=lwO1b lab=VSS}
-C {capa.sym} 1800 -160 0 0 {name=CWXA m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 -190 0 0 {name=lwXAa lab=XA}
-C {lab_pin.sym} 1800 -130 0 0 {name=lwXAb lab=VSS}
-C {capa.sym} 1900 -160 0 0 {name=CWXM m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -190 0 0 {name=lwXMa lab=XM}
-C {lab_pin.sym} 1900 -130 0 0 {name=lwXMb lab=VSS}
 C {iopin.sym} 1700 -1100 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} 1700 -1070 0 0 {name=pVSS lab=VSS}
 C {ipin.sym} 1700 -1040 0 0 {name=pXI lab=XI}
@@ -267,14 +245,11 @@ C {ipin.sym} 1700 -1010 0 0 {name=pEN lab=EN}
 C {ipin.sym} 1700 -980 0 0 {name=pDBIAS lab=DBIAS}
 C {opin.sym} 1700 -950 0 0 {name=pAMP_OK lab=AMP_OK}
 T {Bypasses. PB to VDD and DBIAS to VSS, so that XI, TA or a clock coupling a fraction of a femtofarad moves the tail currents by well under 1 % (design review P2 and P3).} 1100 -1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -960 0 0 {name=CPB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -960 0 0 {name=CPB[3:0] model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -990 0 0 {name=lCPBa lab=PB}
 C {lab_pin.sym} 1200 -930 0 0 {name=lCPBb lab=VDD}
-T {CPB 40 x 40 about 3.3 pF, a corner near 7 kHz with MPD} 1100 -1080 0 0 0.25 0.25 {}
+T {CPB four 20 x 20 units, about 3.3 pF, a corner near 7 kHz with MPD} 1100 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -960 0 0 {name=CDB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -990 0 0 {name=lCDBa lab=DBIAS}
 C {lab_pin.sym} 1400 -930 0 0 {name=lCDBb lab=VSS}
 T {CDB 20 x 20 about 0.8 pF} 1100 -1060 0 0 0.25 0.25 {}
-C {capa.sym} 2000 -160 0 0 {name=CWTA m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -190 0 0 {name=lwTAa lab=TA}
-C {lab_pin.sym} 2000 -130 0 0 {name=lwTAb lab=VSS}
