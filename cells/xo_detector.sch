@@ -26,14 +26,14 @@ C {lab_pin.sym} 170 -1070 0 0 {name=lMPUt lab=VDD}
 C {lab_pin.sym} 130 -1040 0 0 {name=lMPUg lab=EN}
 C {lab_pin.sym} 170 -1010 0 0 {name=lMPUb2 lab=PB}
 C {lab_pin.sym} 170 -1040 0 0 {name=lMPUk lab=VDD}
-T {Valley follower. MV 0.42/4 with its body on its source carries 2.1 nA from four 1/16 sources, so its current density is 38 times that of MM.} 400 -1100 0 0 0.25 0.25 {}
+T {Valley follower. MV 0.84/8 with its body on its source carries about 2.8 nA from four 1/16 sources, so its current density is 9.5 times that of MM. Its 6.7 um2 of gate hold its threshold offset near 2 mV sigma, the largest single term of the threshold's spread at 0.42/4.} 400 -1100 0 0 0.25 0.25 {}
 T {CV 3 pF holds VV. The follower only pulls down near the valley, so VV droops 21 mV per cycle between valleys. Four 19 x 19 units, since the kit draws at most 30 x 30.} 400 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=MPV[3:0] W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -1030 0 0 {name=lMPV30t lab=VDD}
 C {lab_pin.sym} 440 -1000 0 0 {name=lMPV30g lab=PB}
 C {lab_pin.sym} 480 -970 0 0 {name=lMPV30b2 lab=VV}
 C {lab_pin.sym} 480 -1000 0 0 {name=lMPV30k lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -860 0 0 {name=MV W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -860 0 0 {name=MV W=0.84 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -890 0 0 {name=lMVt lab=VV}
 C {lab_pin.sym} 440 -860 0 0 {name=lMVg lab=XI}
 C {lab_pin.sym} 480 -830 0 0 {name=lMVb2 lab=VSS}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 480 -860 0 0 {name=lMVk lab=VV}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -860 0 0 {name=CV[3:0] model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -890 0 0 {name=lcva lab=VV}
 C {lab_pin.sym} 600 -830 0 0 {name=lcvb lab=VSS}
-T {Mean follower. MM 4/4 from one 1/16 source, kept small so that its gate adds little load to XM. The density ratio of 38 and the comparator's built-in offset put the trip near an XI amplitude of 300 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
+T {Mean follower. MM 2/8 from one 1/16 source, at MV's length so that their thresholds track, and small so that its gate adds little load to XM. The density ratio of 9.5 and the comparator's built-in offset put the trip near an XI amplitude of 320 mV at tt.} 800 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -1000 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -1030 0 0 {name=lcma lab=XM}
 C {lab_pin.sym} 1140 -970 0 0 {name=lcmb lab=VSS}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 880 -890 0 0 {name=lMPMt lab=VDD}
 C {lab_pin.sym} 840 -860 0 0 {name=lMPMg lab=PB}
 C {lab_pin.sym} 880 -830 0 0 {name=lMPMb2 lab=VM}
 C {lab_pin.sym} 880 -860 0 0 {name=lMPMk lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -760 0 0 {name=MM W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -760 0 0 {name=MM W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -790 0 0 {name=lMMt lab=VM}
 C {lab_pin.sym} 840 -760 0 0 {name=lMMg lab=XM}
 C {lab_pin.sym} 880 -730 0 0 {name=lMMb2 lab=VSS}

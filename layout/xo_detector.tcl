@@ -354,15 +354,15 @@ vwire metal1 120.0 [row_value p1 gate] [expr {$y + 0.16}]
 via1 120.0 $y
 
 # MM in a well of its own, tied to its source VM
-set mm_x 157.0
-unit MM p1 4 4 $mm_x VM VSS XM {guard 1}
-rect locali [expr {$mm_x - 2.8}] [expr {[row_value p1 top] - 1.2}] \
-    [expr {$mm_x - 2.06}] [expr {[row_value p1 top] - 0.9}]
+set mm_x 159.5
+unit MM p1 2 8 $mm_x VM VSS XM {guard 1}
+rect locali [expr {$mm_x - 4.8}] [expr {[row_value p1 top] - 1.2}] \
+    [expr {$mm_x - 4.06}] [expr {[row_value p1 top] - 0.9}]
 
 # MIB and MFB share their source TB
-unit MTB p1 1 16 171.0 VDD TB  PB
-unit MIB p1 2 8  185.0 DB  TB  XA
-unit MFB p1 2 8  193.29 "" XM  right
+unit MTB p1 1 16 176.0 VDD TB  PB
+unit MIB p1 2 8  190.0 DB  TB  XA
+unit MFB p1 2 8  198.29 "" XM  right
 
 # ----------------------------------------------------------------------------
 # Valley follower and first mean transconductor
@@ -375,7 +375,7 @@ unit MFB p1 2 8  193.29 "" XM  right
 set ta_x  19.3
 set ta_y  40.0
 set xi_y  [expr {$ta_y + 0.82}]
-set mv_x  4.5
+set mv_x  2.0
 set pair  {w 1 l 4 nf 1 guard 0 topc 1 botc 0}
 place MIA sky130_fd_pr__pfet_01v8 $pair [expr {$ta_x - 2.145}] [expr {$ta_y + 0.18}]
 place MFA sky130_fd_pr__pfet_01v8 $pair [expr {$ta_x + 2.145}] [expr {$ta_y + 0.18}]
@@ -418,11 +418,11 @@ foreach side {-1 1} {
 }
 
 # MV in its own well, body on its source VV
-place MV sky130_fd_pr__pfet_01v8 {w 0.42 l 4 nf 1 guard 1 topc 1 botc 0} $mv_x [expr {$ta_y + 0.5 - 0.03}]
-rect locali [expr {$mv_x + 2.06}] [expr {$ta_y + 0.15}] [expr {$mv_x + 2.8}] [expr {$ta_y + 0.4}]
-set mv_y [expr {$ta_y + 0.29}]
-stack [expr {$mv_x - 2.145}] $mv_y
-stack [expr {$mv_x + 2.145}] $mv_y
+place MV sky130_fd_pr__pfet_01v8 {w 0.84 l 8 nf 1 guard 1 topc 1 botc 0} $mv_x [expr {$ta_y + 0.26}]
+rect locali [expr {$mv_x + 4.06}] [expr {$ta_y - 0.06}] [expr {$mv_x + 4.8}] [expr {$ta_y + 0.19}]
+set mv_y [expr {$ta_y + 0.08}]
+stack [expr {$mv_x - 4.145}] $mv_y
+stack [expr {$mv_x + 4.145}] $mv_y
 
 # XI along the gate row
 hwire metal1 $xi_y 0.3 [expr {$ta_x - 0.3}] 0.23
@@ -493,7 +493,7 @@ set n1_gc [track_y n1.gc DA]
 riser DA     15.01  [track_y n1.sd DA] $ta_y {n1.sd n1.gc}
 riser XA     23.59  [track_y n1.sd XA] [track_y p1.gc XA] {n1.sd p1.gc}
 riser XA     35.0   [track_y p1.gc XA] $via_y {p1.gc}
-riser VV     [expr {$mv_x + 2.145}] [track_y n2.gc VV] $mv_y {n2.gc}
+riser VV     [expr {$mv_x + 4.145}] [track_y n2.gc VV] $mv_y {n2.gc}
 riser VV     50.0   [track_y n2.gc VV] $via_y {n2.gc p1.sd}
 riser VM     29.5   [track_y n2.gc VM] [track_y p1.sd VM] {n2.gc p1.sd}
 riser MD     38.0   [track_y n2.sd MD] [track_y p2.sd MD] {n2.sd p2.sd}
@@ -529,14 +529,15 @@ tap n $p2_strap 30.8 143.7
 strap $p2_strap 28.68 143.7
 
 rect nwell 31.4 [expr {$p1_strap - 0.5}] 151.8 [expr {$p1_top + 0.9}]
-rect nwell 162.4 [expr {$p1_strap - 0.5}] 197.9 [expr {$p1_top + 0.9}]
+rect nwell 167.4 [expr {$p1_strap - 0.5}] 202.9 [expr {$p1_top + 0.9}]
 tap n $p1_strap 31.9 151.3
-tap n $p1_strap 162.9 197.4
-strap $p1_strap 28.3 197.4
+tap n $p1_strap 167.9 202.4
+strap $p1_strap 28.3 202.4
 
 
 # VSS from MV, MM and the capacitor bar; VDD to CPB's bottom plate
-set mv_vss [expr {$mv_x - 2.145}]
+set mv_vss 2.355
+rect metal3 [expr {$mv_x - 4.345}] [expr {$mv_y - 0.2}] [expr {$mv_vss + 0.2}] [expr {$mv_y + 0.2}]
 vwire metal3 $mv_vss $n2_strap $mv_y 0.4
 stack $mv_vss $n2_strap
 touch p1.sd VSS 160.5
