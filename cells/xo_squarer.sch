@@ -32,48 +32,7 @@ C {lab_pin.sym} 20 510 0 0 {name=l13 lab=PBIAS}
 C {lab_pin.sym} 20 570 0 0 {name=l14 lab=DEGEN}
 C {lab_pin.sym} -20 540 0 0 {name=l15 lab=NBIAS}
 C {lab_pin.sym} 20 540 0 0 {name=l16 lab=VSS}
-T {4 units, so nUT ln 4 falls across R0 to R9.} 70 510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=R0 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 690 0 0 {name=l17 lab=DEGEN}
-C {lab_pin.sym} 0 750 0 0 {name=l18 lab=DEGEN_1}
-C {lab_pin.sym} -20 720 0 0 {name=l19 lab=VSS}
-T {10 segments in series, 4.5 MOhm in all, sets about 7.5 nA.} 70 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 870 0 0 {name=l20 lab=DEGEN_1}
-C {lab_pin.sym} 0 930 0 0 {name=l21 lab=DEGEN_2}
-C {lab_pin.sym} -20 900 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R2 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1050 0 0 {name=l23 lab=DEGEN_2}
-C {lab_pin.sym} 0 1110 0 0 {name=l24 lab=DEGEN_3}
-C {lab_pin.sym} -20 1080 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1230 0 0 {name=l26 lab=DEGEN_3}
-C {lab_pin.sym} 0 1290 0 0 {name=l27 lab=DEGEN_4}
-C {lab_pin.sym} -20 1260 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=R4 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1410 0 0 {name=l29 lab=DEGEN_4}
-C {lab_pin.sym} 0 1470 0 0 {name=l30 lab=DEGEN_5}
-C {lab_pin.sym} -20 1440 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=R5 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1590 0 0 {name=l32 lab=DEGEN_5}
-C {lab_pin.sym} 0 1650 0 0 {name=l33 lab=DEGEN_6}
-C {lab_pin.sym} -20 1620 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R6 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l35 lab=DEGEN_6}
-C {lab_pin.sym} 0 1830 0 0 {name=l36 lab=DEGEN_7}
-C {lab_pin.sym} -20 1800 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1980 0 0 {name=R7 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1950 0 0 {name=l38 lab=DEGEN_7}
-C {lab_pin.sym} 0 2010 0 0 {name=l39 lab=DEGEN_8}
-C {lab_pin.sym} -20 1980 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=R8 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2130 0 0 {name=l41 lab=DEGEN_8}
-C {lab_pin.sym} 0 2190 0 0 {name=l42 lab=DEGEN_9}
-C {lab_pin.sym} -20 2160 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R9 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2310 0 0 {name=l44 lab=DEGEN_9}
-C {lab_pin.sym} 0 2370 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} -20 2340 0 0 {name=l46 lab=VSS}
+T {4 units, so nUT ln 4 falls across R0 to R79.} 70 510 0 0 0.25 0.25 {}
 T {Enable and start-up} 600 -140 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MEN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l47 lab=VDD}
@@ -134,13 +93,13 @@ C {lab_pin.sym} 1220 30 0 0 {name=l82 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l83 lab=PBIAS}
 C {lab_pin.sym} 1220 0 0 0 {name=l84 lab=VDD}
 T {Tail, 2 units. Gate referred to VDD, long L for supply rejection.} 1270 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 180 0 0 {name=MA W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 180 0 0 {name=MA1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 0 {name=l85 lab=TAIL}
 C {lab_pin.sym} 1220 210 0 0 {name=l86 lab=LEFT}
 C {lab_pin.sym} 1180 180 0 0 {name=l87 lab=XO}
 C {lab_pin.sym} 1220 180 0 0 {name=l88 lab=TAIL}
-T {Input pair. Bulk on the source removes body effect and VDD coupling.} 1270 150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MB W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Input pair, 2 units each. Bulk on the source removes body effect and VDD coupling.} 1270 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 360 0 0 {name=MB1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l89 lab=TAIL}
 C {lab_pin.sym} 1220 390 0 0 {name=l90 lab=RIGHT}
 C {lab_pin.sym} 1180 360 0 0 {name=l91 lab=XI}
@@ -255,22 +214,340 @@ C {lab_pin.sym} 1820 1830 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 1780 1800 0 0 {name=l163 lab=BUFFER}
 C {lab_pin.sym} 1820 1800 0 0 {name=l164 lab=VSS}
 T {Drives one standard cell input.} 1870 1770 0 0 0.25 0.25 {}
-T {Estimated wire loads. The bias lines run about 40 um across the cell on met1.} 2400 -140 0 0 0.3 0.3 {}
-C {capa.sym} 2400 0 0 0 {name=CW0 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -30 0 0 {name=l165 lab=PBIAS}
-C {lab_pin.sym} 2400 30 0 0 {name=l166 lab=VSS}
-C {capa.sym} 2400 180 0 0 {name=CW1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 150 0 0 {name=l167 lab=NBIAS}
-C {lab_pin.sym} 2400 210 0 0 {name=l168 lab=VSS}
-C {capa.sym} 2400 360 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 330 0 0 {name=l169 lab=COMPARE}
-C {lab_pin.sym} 2400 390 0 0 {name=l170 lab=VSS}
-C {capa.sym} 2400 540 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 510 0 0 {name=l171 lab=TAIL}
-C {lab_pin.sym} 2400 570 0 0 {name=l172 lab=VSS}
-C {capa.sym} 2400 720 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 690 0 0 {name=l173 lab=CLK}
-C {lab_pin.sym} 2400 750 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MA2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l201 lab=TAIL}
+C {lab_pin.sym} 1220 1830 0 0 {name=l202 lab=LEFT}
+C {lab_pin.sym} 1180 1800 0 0 {name=l203 lab=XO}
+C {lab_pin.sym} 1220 1800 0 0 {name=l204 lab=TAIL}
+T {Second unit of MA, cross-coupled with MB.} 1270 1770 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1980 0 0 {name=MB2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1950 0 0 {name=l205 lab=TAIL}
+C {lab_pin.sym} 1220 2010 0 0 {name=l206 lab=RIGHT}
+C {lab_pin.sym} 1180 1980 0 0 {name=l207 lab=XI}
+C {lab_pin.sym} 1220 1980 0 0 {name=l208 lab=TAIL}
+T {Second unit of MB, cross-coupled with MA.} 1270 1950 0 0 0.25 0.25 {}
+T {Self-bias resistor, 80 equal segments in series, about 4.9 MOhm in all, sets about 7.5 nA.} 0 2460 0 0 0.3 0.3 {}
+T {Drawn as one row of equal segments with a dummy at each end.} 0 2500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2640 0 0 {name=R0 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2610 0 0 {name=l209 lab=DEGEN}
+C {lab_pin.sym} 0 2670 0 0 {name=l210 lab=DEGEN_1}
+C {lab_pin.sym} -20 2640 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 2640 0 0 {name=R1 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2610 0 0 {name=l212 lab=DEGEN_1}
+C {lab_pin.sym} 300 2670 0 0 {name=l213 lab=DEGEN_2}
+C {lab_pin.sym} 280 2640 0 0 {name=l214 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 2640 0 0 {name=R2 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2610 0 0 {name=l215 lab=DEGEN_2}
+C {lab_pin.sym} 600 2670 0 0 {name=l216 lab=DEGEN_3}
+C {lab_pin.sym} 580 2640 0 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 2640 0 0 {name=R3 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2610 0 0 {name=l218 lab=DEGEN_3}
+C {lab_pin.sym} 900 2670 0 0 {name=l219 lab=DEGEN_4}
+C {lab_pin.sym} 880 2640 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 2640 0 0 {name=R4 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2610 0 0 {name=l221 lab=DEGEN_4}
+C {lab_pin.sym} 1200 2670 0 0 {name=l222 lab=DEGEN_5}
+C {lab_pin.sym} 1180 2640 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 2640 0 0 {name=R5 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2610 0 0 {name=l224 lab=DEGEN_5}
+C {lab_pin.sym} 1500 2670 0 0 {name=l225 lab=DEGEN_6}
+C {lab_pin.sym} 1480 2640 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 2640 0 0 {name=R6 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2610 0 0 {name=l227 lab=DEGEN_6}
+C {lab_pin.sym} 1800 2670 0 0 {name=l228 lab=DEGEN_7}
+C {lab_pin.sym} 1780 2640 0 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 2640 0 0 {name=R7 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2610 0 0 {name=l230 lab=DEGEN_7}
+C {lab_pin.sym} 2100 2670 0 0 {name=l231 lab=DEGEN_8}
+C {lab_pin.sym} 2080 2640 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2820 0 0 {name=R8 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2790 0 0 {name=l233 lab=DEGEN_8}
+C {lab_pin.sym} 0 2850 0 0 {name=l234 lab=DEGEN_9}
+C {lab_pin.sym} -20 2820 0 0 {name=l235 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 2820 0 0 {name=R9 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2790 0 0 {name=l236 lab=DEGEN_9}
+C {lab_pin.sym} 300 2850 0 0 {name=l237 lab=DEGEN_10}
+C {lab_pin.sym} 280 2820 0 0 {name=l238 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 2820 0 0 {name=R10 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2790 0 0 {name=l239 lab=DEGEN_10}
+C {lab_pin.sym} 600 2850 0 0 {name=l240 lab=DEGEN_11}
+C {lab_pin.sym} 580 2820 0 0 {name=l241 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 2820 0 0 {name=R11 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2790 0 0 {name=l242 lab=DEGEN_11}
+C {lab_pin.sym} 900 2850 0 0 {name=l243 lab=DEGEN_12}
+C {lab_pin.sym} 880 2820 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 2820 0 0 {name=R12 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2790 0 0 {name=l245 lab=DEGEN_12}
+C {lab_pin.sym} 1200 2850 0 0 {name=l246 lab=DEGEN_13}
+C {lab_pin.sym} 1180 2820 0 0 {name=l247 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 2820 0 0 {name=R13 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2790 0 0 {name=l248 lab=DEGEN_13}
+C {lab_pin.sym} 1500 2850 0 0 {name=l249 lab=DEGEN_14}
+C {lab_pin.sym} 1480 2820 0 0 {name=l250 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 2820 0 0 {name=R14 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2790 0 0 {name=l251 lab=DEGEN_14}
+C {lab_pin.sym} 1800 2850 0 0 {name=l252 lab=DEGEN_15}
+C {lab_pin.sym} 1780 2820 0 0 {name=l253 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 2820 0 0 {name=R15 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2790 0 0 {name=l254 lab=DEGEN_15}
+C {lab_pin.sym} 2100 2850 0 0 {name=l255 lab=DEGEN_16}
+C {lab_pin.sym} 2080 2820 0 0 {name=l256 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=R16 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l257 lab=DEGEN_16}
+C {lab_pin.sym} 0 3030 0 0 {name=l258 lab=DEGEN_17}
+C {lab_pin.sym} -20 3000 0 0 {name=l259 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3000 0 0 {name=R17 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2970 0 0 {name=l260 lab=DEGEN_17}
+C {lab_pin.sym} 300 3030 0 0 {name=l261 lab=DEGEN_18}
+C {lab_pin.sym} 280 3000 0 0 {name=l262 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3000 0 0 {name=R18 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2970 0 0 {name=l263 lab=DEGEN_18}
+C {lab_pin.sym} 600 3030 0 0 {name=l264 lab=DEGEN_19}
+C {lab_pin.sym} 580 3000 0 0 {name=l265 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3000 0 0 {name=R19 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2970 0 0 {name=l266 lab=DEGEN_19}
+C {lab_pin.sym} 900 3030 0 0 {name=l267 lab=DEGEN_20}
+C {lab_pin.sym} 880 3000 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=R20 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2970 0 0 {name=l269 lab=DEGEN_20}
+C {lab_pin.sym} 1200 3030 0 0 {name=l270 lab=DEGEN_21}
+C {lab_pin.sym} 1180 3000 0 0 {name=l271 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3000 0 0 {name=R21 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2970 0 0 {name=l272 lab=DEGEN_21}
+C {lab_pin.sym} 1500 3030 0 0 {name=l273 lab=DEGEN_22}
+C {lab_pin.sym} 1480 3000 0 0 {name=l274 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3000 0 0 {name=R22 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2970 0 0 {name=l275 lab=DEGEN_22}
+C {lab_pin.sym} 1800 3030 0 0 {name=l276 lab=DEGEN_23}
+C {lab_pin.sym} 1780 3000 0 0 {name=l277 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3000 0 0 {name=R23 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2970 0 0 {name=l278 lab=DEGEN_23}
+C {lab_pin.sym} 2100 3030 0 0 {name=l279 lab=DEGEN_24}
+C {lab_pin.sym} 2080 3000 0 0 {name=l280 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3180 0 0 {name=R24 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3150 0 0 {name=l281 lab=DEGEN_24}
+C {lab_pin.sym} 0 3210 0 0 {name=l282 lab=DEGEN_25}
+C {lab_pin.sym} -20 3180 0 0 {name=l283 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3180 0 0 {name=R25 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3150 0 0 {name=l284 lab=DEGEN_25}
+C {lab_pin.sym} 300 3210 0 0 {name=l285 lab=DEGEN_26}
+C {lab_pin.sym} 280 3180 0 0 {name=l286 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3180 0 0 {name=R26 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3150 0 0 {name=l287 lab=DEGEN_26}
+C {lab_pin.sym} 600 3210 0 0 {name=l288 lab=DEGEN_27}
+C {lab_pin.sym} 580 3180 0 0 {name=l289 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3180 0 0 {name=R27 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3150 0 0 {name=l290 lab=DEGEN_27}
+C {lab_pin.sym} 900 3210 0 0 {name=l291 lab=DEGEN_28}
+C {lab_pin.sym} 880 3180 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3180 0 0 {name=R28 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 3150 0 0 {name=l293 lab=DEGEN_28}
+C {lab_pin.sym} 1200 3210 0 0 {name=l294 lab=DEGEN_29}
+C {lab_pin.sym} 1180 3180 0 0 {name=l295 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3180 0 0 {name=R29 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3150 0 0 {name=l296 lab=DEGEN_29}
+C {lab_pin.sym} 1500 3210 0 0 {name=l297 lab=DEGEN_30}
+C {lab_pin.sym} 1480 3180 0 0 {name=l298 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3180 0 0 {name=R30 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 3150 0 0 {name=l299 lab=DEGEN_30}
+C {lab_pin.sym} 1800 3210 0 0 {name=l300 lab=DEGEN_31}
+C {lab_pin.sym} 1780 3180 0 0 {name=l301 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3180 0 0 {name=R31 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 3150 0 0 {name=l302 lab=DEGEN_31}
+C {lab_pin.sym} 2100 3210 0 0 {name=l303 lab=DEGEN_32}
+C {lab_pin.sym} 2080 3180 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3360 0 0 {name=R32 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3330 0 0 {name=l305 lab=DEGEN_32}
+C {lab_pin.sym} 0 3390 0 0 {name=l306 lab=DEGEN_33}
+C {lab_pin.sym} -20 3360 0 0 {name=l307 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3360 0 0 {name=R33 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3330 0 0 {name=l308 lab=DEGEN_33}
+C {lab_pin.sym} 300 3390 0 0 {name=l309 lab=DEGEN_34}
+C {lab_pin.sym} 280 3360 0 0 {name=l310 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3360 0 0 {name=R34 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3330 0 0 {name=l311 lab=DEGEN_34}
+C {lab_pin.sym} 600 3390 0 0 {name=l312 lab=DEGEN_35}
+C {lab_pin.sym} 580 3360 0 0 {name=l313 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3360 0 0 {name=R35 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3330 0 0 {name=l314 lab=DEGEN_35}
+C {lab_pin.sym} 900 3390 0 0 {name=l315 lab=DEGEN_36}
+C {lab_pin.sym} 880 3360 0 0 {name=l316 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3360 0 0 {name=R36 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 3330 0 0 {name=l317 lab=DEGEN_36}
+C {lab_pin.sym} 1200 3390 0 0 {name=l318 lab=DEGEN_37}
+C {lab_pin.sym} 1180 3360 0 0 {name=l319 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3360 0 0 {name=R37 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3330 0 0 {name=l320 lab=DEGEN_37}
+C {lab_pin.sym} 1500 3390 0 0 {name=l321 lab=DEGEN_38}
+C {lab_pin.sym} 1480 3360 0 0 {name=l322 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3360 0 0 {name=R38 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 3330 0 0 {name=l323 lab=DEGEN_38}
+C {lab_pin.sym} 1800 3390 0 0 {name=l324 lab=DEGEN_39}
+C {lab_pin.sym} 1780 3360 0 0 {name=l325 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3360 0 0 {name=R39 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 3330 0 0 {name=l326 lab=DEGEN_39}
+C {lab_pin.sym} 2100 3390 0 0 {name=l327 lab=DEGEN_40}
+C {lab_pin.sym} 2080 3360 0 0 {name=l328 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3540 0 0 {name=R40 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3510 0 0 {name=l329 lab=DEGEN_40}
+C {lab_pin.sym} 0 3570 0 0 {name=l330 lab=DEGEN_41}
+C {lab_pin.sym} -20 3540 0 0 {name=l331 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3540 0 0 {name=R41 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3510 0 0 {name=l332 lab=DEGEN_41}
+C {lab_pin.sym} 300 3570 0 0 {name=l333 lab=DEGEN_42}
+C {lab_pin.sym} 280 3540 0 0 {name=l334 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3540 0 0 {name=R42 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3510 0 0 {name=l335 lab=DEGEN_42}
+C {lab_pin.sym} 600 3570 0 0 {name=l336 lab=DEGEN_43}
+C {lab_pin.sym} 580 3540 0 0 {name=l337 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3540 0 0 {name=R43 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3510 0 0 {name=l338 lab=DEGEN_43}
+C {lab_pin.sym} 900 3570 0 0 {name=l339 lab=DEGEN_44}
+C {lab_pin.sym} 880 3540 0 0 {name=l340 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3540 0 0 {name=R44 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 3510 0 0 {name=l341 lab=DEGEN_44}
+C {lab_pin.sym} 1200 3570 0 0 {name=l342 lab=DEGEN_45}
+C {lab_pin.sym} 1180 3540 0 0 {name=l343 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3540 0 0 {name=R45 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3510 0 0 {name=l344 lab=DEGEN_45}
+C {lab_pin.sym} 1500 3570 0 0 {name=l345 lab=DEGEN_46}
+C {lab_pin.sym} 1480 3540 0 0 {name=l346 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3540 0 0 {name=R46 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 3510 0 0 {name=l347 lab=DEGEN_46}
+C {lab_pin.sym} 1800 3570 0 0 {name=l348 lab=DEGEN_47}
+C {lab_pin.sym} 1780 3540 0 0 {name=l349 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3540 0 0 {name=R47 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 3510 0 0 {name=l350 lab=DEGEN_47}
+C {lab_pin.sym} 2100 3570 0 0 {name=l351 lab=DEGEN_48}
+C {lab_pin.sym} 2080 3540 0 0 {name=l352 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3720 0 0 {name=R48 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3690 0 0 {name=l353 lab=DEGEN_48}
+C {lab_pin.sym} 0 3750 0 0 {name=l354 lab=DEGEN_49}
+C {lab_pin.sym} -20 3720 0 0 {name=l355 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3720 0 0 {name=R49 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3690 0 0 {name=l356 lab=DEGEN_49}
+C {lab_pin.sym} 300 3750 0 0 {name=l357 lab=DEGEN_50}
+C {lab_pin.sym} 280 3720 0 0 {name=l358 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3720 0 0 {name=R50 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3690 0 0 {name=l359 lab=DEGEN_50}
+C {lab_pin.sym} 600 3750 0 0 {name=l360 lab=DEGEN_51}
+C {lab_pin.sym} 580 3720 0 0 {name=l361 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3720 0 0 {name=R51 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3690 0 0 {name=l362 lab=DEGEN_51}
+C {lab_pin.sym} 900 3750 0 0 {name=l363 lab=DEGEN_52}
+C {lab_pin.sym} 880 3720 0 0 {name=l364 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3720 0 0 {name=R52 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 3690 0 0 {name=l365 lab=DEGEN_52}
+C {lab_pin.sym} 1200 3750 0 0 {name=l366 lab=DEGEN_53}
+C {lab_pin.sym} 1180 3720 0 0 {name=l367 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3720 0 0 {name=R53 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3690 0 0 {name=l368 lab=DEGEN_53}
+C {lab_pin.sym} 1500 3750 0 0 {name=l369 lab=DEGEN_54}
+C {lab_pin.sym} 1480 3720 0 0 {name=l370 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3720 0 0 {name=R54 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 3690 0 0 {name=l371 lab=DEGEN_54}
+C {lab_pin.sym} 1800 3750 0 0 {name=l372 lab=DEGEN_55}
+C {lab_pin.sym} 1780 3720 0 0 {name=l373 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3720 0 0 {name=R55 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 3690 0 0 {name=l374 lab=DEGEN_55}
+C {lab_pin.sym} 2100 3750 0 0 {name=l375 lab=DEGEN_56}
+C {lab_pin.sym} 2080 3720 0 0 {name=l376 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 3900 0 0 {name=R56 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3870 0 0 {name=l377 lab=DEGEN_56}
+C {lab_pin.sym} 0 3930 0 0 {name=l378 lab=DEGEN_57}
+C {lab_pin.sym} -20 3900 0 0 {name=l379 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 3900 0 0 {name=R57 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3870 0 0 {name=l380 lab=DEGEN_57}
+C {lab_pin.sym} 300 3930 0 0 {name=l381 lab=DEGEN_58}
+C {lab_pin.sym} 280 3900 0 0 {name=l382 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 3900 0 0 {name=R58 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3870 0 0 {name=l383 lab=DEGEN_58}
+C {lab_pin.sym} 600 3930 0 0 {name=l384 lab=DEGEN_59}
+C {lab_pin.sym} 580 3900 0 0 {name=l385 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 3900 0 0 {name=R59 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 3870 0 0 {name=l386 lab=DEGEN_59}
+C {lab_pin.sym} 900 3930 0 0 {name=l387 lab=DEGEN_60}
+C {lab_pin.sym} 880 3900 0 0 {name=l388 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 3900 0 0 {name=R60 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 3870 0 0 {name=l389 lab=DEGEN_60}
+C {lab_pin.sym} 1200 3930 0 0 {name=l390 lab=DEGEN_61}
+C {lab_pin.sym} 1180 3900 0 0 {name=l391 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 3900 0 0 {name=R61 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3870 0 0 {name=l392 lab=DEGEN_61}
+C {lab_pin.sym} 1500 3930 0 0 {name=l393 lab=DEGEN_62}
+C {lab_pin.sym} 1480 3900 0 0 {name=l394 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 3900 0 0 {name=R62 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 3870 0 0 {name=l395 lab=DEGEN_62}
+C {lab_pin.sym} 1800 3930 0 0 {name=l396 lab=DEGEN_63}
+C {lab_pin.sym} 1780 3900 0 0 {name=l397 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 3900 0 0 {name=R63 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 3870 0 0 {name=l398 lab=DEGEN_63}
+C {lab_pin.sym} 2100 3930 0 0 {name=l399 lab=DEGEN_64}
+C {lab_pin.sym} 2080 3900 0 0 {name=l400 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 4080 0 0 {name=R64 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4050 0 0 {name=l401 lab=DEGEN_64}
+C {lab_pin.sym} 0 4110 0 0 {name=l402 lab=DEGEN_65}
+C {lab_pin.sym} -20 4080 0 0 {name=l403 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 4080 0 0 {name=R65 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 4050 0 0 {name=l404 lab=DEGEN_65}
+C {lab_pin.sym} 300 4110 0 0 {name=l405 lab=DEGEN_66}
+C {lab_pin.sym} 280 4080 0 0 {name=l406 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 4080 0 0 {name=R66 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 4050 0 0 {name=l407 lab=DEGEN_66}
+C {lab_pin.sym} 600 4110 0 0 {name=l408 lab=DEGEN_67}
+C {lab_pin.sym} 580 4080 0 0 {name=l409 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 4080 0 0 {name=R67 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 4050 0 0 {name=l410 lab=DEGEN_67}
+C {lab_pin.sym} 900 4110 0 0 {name=l411 lab=DEGEN_68}
+C {lab_pin.sym} 880 4080 0 0 {name=l412 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 4080 0 0 {name=R68 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4050 0 0 {name=l413 lab=DEGEN_68}
+C {lab_pin.sym} 1200 4110 0 0 {name=l414 lab=DEGEN_69}
+C {lab_pin.sym} 1180 4080 0 0 {name=l415 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 4080 0 0 {name=R69 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 4050 0 0 {name=l416 lab=DEGEN_69}
+C {lab_pin.sym} 1500 4110 0 0 {name=l417 lab=DEGEN_70}
+C {lab_pin.sym} 1480 4080 0 0 {name=l418 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 4080 0 0 {name=R70 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 4050 0 0 {name=l419 lab=DEGEN_70}
+C {lab_pin.sym} 1800 4110 0 0 {name=l420 lab=DEGEN_71}
+C {lab_pin.sym} 1780 4080 0 0 {name=l421 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 4080 0 0 {name=R71 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 4050 0 0 {name=l422 lab=DEGEN_71}
+C {lab_pin.sym} 2100 4110 0 0 {name=l423 lab=DEGEN_72}
+C {lab_pin.sym} 2080 4080 0 0 {name=l424 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 4260 0 0 {name=R72 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4230 0 0 {name=l425 lab=DEGEN_72}
+C {lab_pin.sym} 0 4290 0 0 {name=l426 lab=DEGEN_73}
+C {lab_pin.sym} -20 4260 0 0 {name=l427 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 4260 0 0 {name=R73 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 4230 0 0 {name=l428 lab=DEGEN_73}
+C {lab_pin.sym} 300 4290 0 0 {name=l429 lab=DEGEN_74}
+C {lab_pin.sym} 280 4260 0 0 {name=l430 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 4260 0 0 {name=R74 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 4230 0 0 {name=l431 lab=DEGEN_74}
+C {lab_pin.sym} 600 4290 0 0 {name=l432 lab=DEGEN_75}
+C {lab_pin.sym} 580 4260 0 0 {name=l433 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 4260 0 0 {name=R75 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 4230 0 0 {name=l434 lab=DEGEN_75}
+C {lab_pin.sym} 900 4290 0 0 {name=l435 lab=DEGEN_76}
+C {lab_pin.sym} 880 4260 0 0 {name=l436 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 4260 0 0 {name=R76 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 4230 0 0 {name=l437 lab=DEGEN_76}
+C {lab_pin.sym} 1200 4290 0 0 {name=l438 lab=DEGEN_77}
+C {lab_pin.sym} 1180 4260 0 0 {name=l439 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 4260 0 0 {name=R77 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 4230 0 0 {name=l440 lab=DEGEN_77}
+C {lab_pin.sym} 1500 4290 0 0 {name=l441 lab=DEGEN_78}
+C {lab_pin.sym} 1480 4260 0 0 {name=l442 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 4260 0 0 {name=R78 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 4230 0 0 {name=l443 lab=DEGEN_78}
+C {lab_pin.sym} 1800 4290 0 0 {name=l444 lab=DEGEN_79}
+C {lab_pin.sym} 1780 4260 0 0 {name=l445 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 4260 0 0 {name=R79 W=0.35 L=62.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 4230 0 0 {name=l446 lab=DEGEN_79}
+C {lab_pin.sym} 2100 4290 0 0 {name=l447 lab=VSS}
+C {lab_pin.sym} 2080 4260 0 0 {name=l448 lab=VSS}
 C {iopin.sym} -300 -200 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -300 -120 0 0 {name=p2 lab=XI}

@@ -4,7 +4,7 @@
 
 # xo_loadcap_unit is one unit of the load array, built only for its own
 # sign-off, so it gets no picture and no netlist for the user commands.
-CORE_CELLS   = xo_pierce xo_dac xo_loadcap
+CORE_CELLS   = xo_pierce xo_dac xo_loadcap xo_squarer
 LAYOUT_CELLS = $(CORE_CELLS) xo_loadcap_unit
 LAYOUT_DIR   = build/layout
 MAGICRC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

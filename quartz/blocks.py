@@ -18,7 +18,7 @@ from quartz.crystal import F_NOMINAL
 ROOT      = deck.ROOT
 PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-SCHEMATIC = ["xo_bias", "xo_detector", "xo_squarer"]
+SCHEMATIC = ["xo_bias", "xo_detector"]
 OSDI      = ROOT / "build" / "model" / "xo_core.osdi"
 OMEGA     = 2 * math.pi * F_NOMINAL
 

@@ -18,7 +18,7 @@ LIMITS   = ROOT / "signoff" / "xo.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BENCHES  = {"zin": "CODE CORNER", "run": "CORNER"}
 DEFAULTS = {"CORNER": "tt", "CODE": "15", "JOBS": "4"}
-DRAWN    = ["xo_pierce", "xo_dac", "xo_loadcap"]
+DRAWN    = ["xo_pierce", "xo_dac", "xo_loadcap", "xo_squarer"]
 
 CONTINUOUS = ["parameters_fet_{process}", "parameters_res_{res}", "parameters_cap_{cap}",
               "models_global", "models_fet", "models_bjt", "models_diodes",
