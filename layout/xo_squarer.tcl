@@ -94,10 +94,13 @@ proc port_label {name layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# Each row entry is name, W, L, left terminal, right terminal, gate. DQ are
-# the dummies at both ends of the input quad, all of whose terminals are TAIL.
-# MA (gate XO) and MB (gate XI) stand A B B A, so a linear gradient along the
-# row moves both halves alike.
+# Each row entry is name, finger W, L, left terminal, right terminal, gate,
+# then the finger count where it is more than one, and flip for a device
+# turned over. DQ are the dummies at both ends of the input quad, all of whose
+# terminals are TAIL. MA (gate XO) and MB (gate XI) stand A B B A, so a linear
+# gradient along the row moves both halves alike. MP1 and MP2, MMD and MMO,
+# MN2 and MN1 stand side by side, and MLM ML MR MRO keep each mirror pair and
+# the load pair adjacent.
 set pmos_row {
     {DQ0   1    1   TAIL     TAIL     TAIL}
     {MA1   1    1   TAIL     LEFT     XO}
@@ -114,16 +117,16 @@ set pmos_row {
     {MKP   0.42 0.5 VDD      KICK     EN}
     {MMD   1    4   VDD      MIRROR   MIRROR}
     {MMO   1    4   VDD      COMPARE  MIRROR}
-    {MSP   4    4   VDD      STARVE_P PBIAS}
-    {MIP   0.42 0.5 STARVE_P SHARP    COMPARE}
+    {MIP   0.42 0.5 STARVE_P SHARP    COMPARE  flip}
     {MSOFF 0.42 0.5 VDD      SHARP    EN}
     {MB1P  0.42 2   VDD      EDGE     SHARP}
+    {MSP   2    4   VDD      STARVE_P PBIAS    nf 2}
     {MB2P  0.84 0.5 VDD      BUFFER   EDGE}
     {MB3P  0.84 0.5 VDD      CLK      BUFFER}
 }
 set nmos_row {
     {MN2   1    4   VSS      NBIAS    NBIAS}
-    {MN1   4    4   DEGEN    PBIAS    NBIAS}
+    {MN1   2    4   DEGEN    PBIAS    NBIAS    nf 2}
     {MKI   0.42 2   KICK_ON  PBIAS    KICK}
     {MKE   0.42 0.5 VSS      KICK_ON  EN}
     {MKD   1    1   VSS      KICK     NBIAS}
@@ -134,35 +137,38 @@ set nmos_row {
     {MR    1    4   VSS      RIGHT    RIGHT}
     {MRO   1    4   VSS      COMPARE  RIGHT}
     {MCOFF 0.42 0.5 VSS      COMPARE  DISABLE}
-    {MIN   0.42 0.5 STARVE_N SHARP    COMPARE}
-    {MSN   8    4   VSS      STARVE_N NBIAS}
+    {MIN   0.42 0.5 STARVE_N SHARP    COMPARE  flip}
     {MB1N  0.42 2   VSS      EDGE     SHARP}
+    {MSN   4    4   VSS      STARVE_N NBIAS    nf 2}
     {MB2N  0.42 0.5 VSS      BUFFER   EDGE}
     {MB3N  0.42 0.5 VSS      CLK      BUFFER}
 }
 
 # Track of each net in each channel, counted from the row outwards: pg holds
 # the PMOS gates, mp the PMOS drains, mn the NMOS drains and ng the NMOS gates.
+# MIP and MIN are turned over, so that their gates take COMPARE in the channel
+# between the rows and COMPARE stays short. COMPARE and SHARP, the slow
+# nodes whose load sets the duty cycle, take the inner tracks.
 set tracks {
-    pg {XO 0 PBIAS 0 EDGE 0 XI 1 EN 1 BUFFER 1 MIRROR 2 SHARP 2 COMPARE 3}
-    mp {LEFT 0 MIRROR 0 COMPARE 0 SHARP 0 BUFFER 0 RIGHT 1 STARVE_P 1 EDGE 1
+    pg {XO 0 MIRROR 0 SHARP 0 EDGE 0 XI 1 PBIAS 1 BUFFER 1 EN 2 STARVE_P 3}
+    mp {LEFT 0 MIRROR 0 COMPARE 0 STARVE_P 0 BUFFER 0 RIGHT 1 SHARP 1 EDGE 1
         CLK 1 NBIAS 2 TAIL 3 DISABLE 3 PBIAS 4 KICK 5}
-    mn {NBIAS 0 LEFT 0 COMPARE 0 SHARP 0 EDGE 0 CLK 0 DEGEN 1 KICK 1 RIGHT 1
-        STARVE_N 1 BUFFER 1 PBIAS 2 DISABLE 2 MIRROR 2 KICK_ON 3}
-    ng {NBIAS 0 EDGE 0 BUFFER 0 KICK 1 DISABLE 1 SHARP 1 EN 2 LEFT 2 COMPARE 2
-        RIGHT 3}
+    mn {DEGEN 0 KICK 0 LEFT 0 COMPARE 0 STARVE_N 0 BUFFER 0 NBIAS 1 MIRROR 1
+        EDGE 1 CLK 1 PBIAS 2 DISABLE 2 RIGHT 2 KICK_ON 3}
+    ng {KICK 0 LEFT 0 SHARP 0 EDGE 0 NBIAS 1 BUFFER 1 EN 2 RIGHT 2 STARVE_N 2
+        DISABLE 3}
 }
 
 # Metal3 riser of each net that has tracks in more than one channel
 set risers {
-    NBIAS 10.0  DEGEN 2.215  PBIAS 16.0  EN 20.0  KICK 22.0  DISABLE 24.0
-    LEFT 27.0  RIGHT 28.0  MIRROR 30.5  COMPARE 46.0  SHARP 52.0
-    EDGE 58.6  BUFFER 61.0  CLK 63.0
+    DEGEN 2.215  NBIAS 10.0  PBIAS 16.0  EN 20.0  KICK 22.0  DISABLE 24.0
+    LEFT 27.0  RIGHT 28.0  MIRROR 30.5  COMPARE 49.0  SHARP 50.4
+    STARVE_P 52.8  STARVE_N 53.6  EDGE 57.6  BUFFER 63.4  CLK 66.0
 }
 
 set gap       0.7
 set x_pmos    2.0
-set x_nmos    4.0
+set x_nmos    2.0
 set well_gap  2.0
 set x_vdd     26.0
 set x_vss     68.615
@@ -179,14 +185,14 @@ set y_res     [expr {$r_ring + 1.0}]
 
 # Rows and channels, from the resistor upwards
 set y_ng      [expr {$y_res + $r_ring + 1.5 + 3 * $pitch}]
-set y_nt      [expr {$y_ng + 9.0}]
+set y_nt      [expr {$y_ng + 5.0}]
 set y_ptap    [expr {$y_nt + 0.6}]
 set y_mn      [expr {$y_nt + 1.5}]
 set y_pb      [expr {$y_mn + 3 * $pitch + 0.6 + 5 * $pitch + 1.5}]
 set y_ntap    [expr {$y_pb - 0.6}]
 set y_mp      [expr {$y_pb - 1.5}]
-set y_pg      [expr {$y_pb + 5.0}]
-set y_cap     [expr {$y_pb + 12.6}]
+set y_pg      [expr {$y_pb + 3.0}]
+set y_cap     [expr {$y_pb + 11.2}]
 set x_cap     23.0
 
 proc track_y {channel net} {
@@ -218,9 +224,11 @@ proc reach {channel net x} {
 # ----------------------------------------------------------------------------
 # PMOS gates are contacted on top and NMOS gates below, so that no drain or
 # source wire passes a gate contact. A PMOS row entry's diffusion bottom lies
-# on y_pb and an NMOS entry's diffusion top on y_nt.
+# on y_pb and an NMOS entry's diffusion top on y_nt. A device turned over
+# stands 0.6 um further out, clear of the tap strip, with its gate contact
+# towards the middle channel and its drain and source in the gate channel.
 proc draw_row {row kind x0} {
-    global gap well_gap y_pb y_nt y_ntap y_ptap y_mp y_mn wells
+    global gap well_gap y_pb y_nt y_ntap y_ptap wells
     set x $x0
     set well_start [expr {$x0 - 0.5}]
     foreach entry $row {
@@ -231,39 +239,64 @@ proc draw_row {row kind x0} {
             continue
         }
         lassign $entry name w l left right gate
-        set half [expr {$l / 2.0 + 0.29}]
+        set options [lrange $entry 6 end]
+        set nf 1
+        if {[dict exists $options nf]} {set nf [dict get $options nf]}
+        set flip [expr {[lsearch $options flip] >= 0}]
+
+        set finger [expr {$l + 0.29}]
+        set half [expr {($nf * $finger + 0.29) / 2.0}]
         set x [expr {$x + $half}]
-        set edge [expr {$l / 2.0 + 0.145}]
-        set parameters [list w $w l $l nf 1 guard 0]
+        set parameters [list w $w l $l nf $nf guard 0]
         if {$kind eq "pfet_01v8"} {
-            lappend parameters topc 1 botc 0
-            place $name $kind $parameters $x [expr {$y_pb + $w / 2.0 + 0.18}]
-            set y_diff   $y_pb
-            set y_gate   [expr {$y_pb + $w + 0.32}]
-            set y_tap    $y_ntap
-            set supply   VDD
-            set channel  mp
-            set gates    pg
-            set sign     -1
+            set side 1
+            set y_edge $y_pb
+            set offset 0.18
+            set gate_gap 0.32
+            set y_tap $y_ntap
+            set supply VDD
+            set channels {mp pg}
         } else {
-            lappend parameters topc 0 botc 1
-            place $name $kind $parameters $x [expr {$y_nt - $w / 2.0 - 0.155}]
-            set y_diff   $y_nt
-            set y_gate   [expr {$y_nt - $w - 0.275}]
-            set y_tap    $y_ptap
-            set supply   VSS
-            set channel  mn
-            set gates    ng
-            set sign     1
+            set side -1
+            set y_edge $y_nt
+            set offset 0.155
+            set gate_gap 0.275
+            set y_tap $y_ptap
+            set supply VSS
+            set channels {mn ng}
         }
-        set y_inner [expr {$y_diff - $sign * 0.1}]
+
+        # side points from the middle channel into the row
+        if {$flip} {
+            set y_near [expr {$y_edge + $side * 0.6}]
+            set y_far  [expr {$y_near + $side * $w}]
+            set y_gate [expr {$y_near - $side * $gate_gap}]
+            set y_diff [expr {$y_far - $side * 0.1}]
+            lassign [lreverse $channels] channel gates
+            if {$side > 0} {lappend parameters topc 0 botc 1} else {lappend parameters topc 1 botc 0}
+            set y_origin [expr {($y_near + $y_far) / 2.0 - $side * $offset}]
+        } else {
+            set y_near $y_edge
+            set y_far  [expr {$y_edge + $side * $w}]
+            set y_gate [expr {$y_far + $side * $gate_gap}]
+            set y_diff [expr {$y_near + $side * 0.1}]
+            lassign $channels channel gates
+            if {$side > 0} {lappend parameters topc 1 botc 0} else {lappend parameters topc 0 botc 1}
+            set y_origin [expr {($y_near + $y_far) / 2.0 + $side * $offset}]
+        }
+        place $name $kind $parameters $x $y_origin
+
+        # one contact bar over the gates of every finger
+        set bar [expr {($nf * $finger - 0.29) / 2.0 - 0.02}]
+        rect metal1 [expr {$x - $bar}] [expr {$y_gate - 0.115}] [expr {$x + $bar}] [expr {$y_gate + 0.115}]
 
         # dummy: gate to its right terminal, both terminals to the well tap
         if {[string match DQ* $name]} {
-            rect metal1 [expr {$x + $l / 2.0 - 0.1}] [expr {$y_diff + $w - 0.2}] \
+            set edge [expr {$l / 2.0 + 0.145}]
+            rect metal1 [expr {$x + $l / 2.0 - 0.1}] [expr {$y_far - 0.2}] \
                 [expr {$x + $edge + 0.115}] [expr {$y_gate + 0.115}]
             foreach dx [list -$edge $edge] {
-                vwire metal1 [expr {$x + $dx}] $y_inner $y_tap
+                vwire metal1 [expr {$x + $dx}] $y_diff $y_tap
                 mcon [expr {$x + $dx}] $y_tap
             }
             if {$name eq "DQ1"} {
@@ -276,15 +309,16 @@ proc draw_row {row kind x0} {
             continue
         }
 
-        # drains and sources to the tap or down to their tracks
-        foreach {net dx} [list $left -$edge $right $edge] {
-            set xs [expr {$x + $dx}]
-            if {$net eq $supply || ($net eq "TAIL" && $dx < 0)} {
-                vwire metal1 $xs $y_inner $y_tap
+        # drains and sources, S D S and on, to the tap or to their tracks
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$x + ($k - $nf / 2.0) * $finger}]
+            set net [expr {$k % 2 ? $right : $left}]
+            if {$net eq $supply || ($net eq "TAIL" && $k == 0)} {
+                vwire metal1 $xs $y_diff $y_tap
                 mcon $xs $y_tap
             } else {
                 set y_track [track_y $channel $net]
-                vwire metal1 $xs $y_inner $y_track
+                vwire metal1 $xs $y_diff $y_track
                 via1 $xs $y_track
                 reach $channel $net $xs
             }
@@ -309,7 +343,7 @@ set x_nmos_end [draw_row $nmos_row nfet_01v8 $x_nmos]
 lassign [lindex $wells 0] quad_left quad_right
 lassign [lindex $wells 1] vdd_left vdd_right
 rect nwell $quad_left [expr {$y_pb - 1.0}] $quad_right [expr {$y_pb + 1.6}]
-rect nwell $vdd_left  [expr {$y_pb - 1.0}] [expr {$x_pmos_end + 1.0}] [expr {$y_pb + 4.6}]
+rect nwell $vdd_left  [expr {$y_pb - 1.0}] [expr {$x_pmos_end + 1.0}] [expr {$y_pb + 2.6}]
 tap n $y_ntap [expr {$quad_left + 0.3}] [expr {$quad_right - 0.3}]
 tap n $y_ntap [expr {$vdd_left + 0.3}] [expr {$x_pmos_end + 0.7}]
 tap p $y_ptap [expr {$x_nmos - 0.6}] [expr {$x_vss + 0.6}]
