@@ -171,10 +171,10 @@ set x_pmos    2.0
 set x_nmos    2.0
 set well_gap  2.0
 set x_vdd     26.0
-set x_vss     68.615
+set x_vss     68.615    ;# over the east dummy segment
 set pitch     0.6
 
-# Resistor: 80 segments of 62.5 um and a dummy at each end, 0.83 um apart
+# Resistor of 80 segments of 62.5 um with a dummy at each end, 0.83 um apart
 set segments  82
 set r_pitch   0.83
 set r_length  62.5
