@@ -10,7 +10,7 @@ detector: amplitude threshold, mean reference and output hold of xo_detector
 
 .param vdd        = 1.8
 .param xi_dc      = 0.2
-.param ramp_start = 2m
+.param ramp_start = 5m
 .param ramp_time  = 8m
 .param ramp_hold  = 0.5m
 .param full_swing = 0.5
@@ -112,36 +112,69 @@ set wr_singlescale
 * ----------------------------------------------------------------------------
 * Threshold against a ramped swing, detector current on and off
 * ----------------------------------------------------------------------------
+* DET_EN rises at 50 us and the readings start at 4.9 ms, just after the
+* search's first reading at the shortest wait, so that the ramp meets a
+* settled detector.
 save amp_b swing vdd videt#branch
-tran 1u 18.5m 0 1u
-meas tran supply     find v(vdd) at=2m
+tran 1u 21.5m 0 1u
+meas tran supply     find v(vdd) at=4.9m
 let half = supply / 2
-meas tran ok_zero    find v(amp_b) at=2m
-meas tran ok_full    find v(amp_b) at=10.5m
-meas tran trip_up    when v(amp_b)=half rise=1 from=2m
+meas tran ok_zero    find v(amp_b) at=4.9m
+meas tran ok_full    find v(amp_b) at=13.5m
+meas tran trip_up    when v(amp_b)=half rise=1 from=5m
 meas tran swing_up   find v(swing) at=trip_up
-meas tran trip_down  when v(amp_b)=half fall=1 from=10.5m
+meas tran trip_down  when v(amp_b)=half fall=1 from=13.5m
 meas tran swing_down find v(swing) at=trip_down
 meas tran idle       avg i(videt) from=10u to=45u
-meas tran idd_zero   avg i(videt) from=1.5m to=2m
-meas tran idd_full   avg i(videt) from=10m to=10.5m
+meas tran idd_zero   avg i(videt) from=4.4m to=4.9m
+meas tran idd_full   avg i(videt) from=13m to=13.5m
 let swing_at          = (swing_up + swing_down) / 2
 let ok_at_zero        = ok_zero gt half
 let ok_at_500mv       = ok_full gt half
-let threshold_mv      = 1e3 * swing_at
+let ramp_mv           = 1e3 * swing_at
 let threshold_up_mv   = 1e3 * swing_up
 let threshold_down_mv = 1e3 * swing_down
 let current_on_na     = 1e9 * max(idd_zero, idd_full)
 let current_off_na    = 1e9 * idle
 echo "ok_at_zero = $&ok_at_zero"
 echo "ok_at_500mv = $&ok_at_500mv"
-echo "threshold_mv = $&threshold_mv"
+echo "threshold_ramp_mv = $&ramp_mv"
 echo "threshold_up_mv = $&threshold_up_mv"
 echo "threshold_down_mv = $&threshold_down_mv"
 echo "current_on_na = $&current_on_na"
 echo "current_off_na = $&current_off_na"
-set threshold = "$&swing_at"
+set ramp = "$&swing_at"
 set supply = "$&supply"
+
+* ----------------------------------------------------------------------------
+* Threshold from a slow ramp across the first figure
+* ----------------------------------------------------------------------------
+* The first ramp gains 2 mV of swing per cycle, and the comparator lags it by
+* 20 mV to 35 mV on the drawn cell, more on the rise than on the fall, so
+* the mean of its crossings lies up to 6 mV above the level that a steady
+* swing sees. A second ramp at 2 mV/ms, from 10 mV under that figure to
+* 10 mV over it and back, gives the threshold, from the operating point
+* with the detector enabled.
+let fine_from = $ramp - 0.01
+let fine_to = $ramp + 0.01
+alterparam part = 3
+alterparam en_low = $supply
+alterparam fine_low = $&fine_from
+alterparam fine_high = $&fine_to
+reset
+option reltol=1e-4
+save amp_b swing
+tran 1u 23.5m 0 1u
+let half = $supply / 2
+meas tran fine_up   when v(amp_b)=half rise=1 from=3m
+meas tran swing_fu  find v(swing) at=fine_up
+meas tran fine_down when v(amp_b)=half fall=1 from=13.5m
+meas tran swing_fd  find v(swing) at=fine_down
+let threshold_mv = 500 * (swing_fu + swing_fd)
+let threshold_v  = (swing_fu + swing_fd) / 2
+echo "threshold_mv = $&threshold_mv"
+set threshold = "$&threshold_v"
+set quiet = "$&threshold_mv"
 
 * ----------------------------------------------------------------------------
 * Mean reference: error at 200 mV, error, ripple and step at 500 mV
@@ -202,10 +235,8 @@ tran 1u 8m 0 1u
 wrdata detector_enable_above.data amp_b det_en
 
 * ----------------------------------------------------------------------------
-* CLK aggressor: mean reference, and slow threshold ramps without and with it
+* CLK aggressor: mean reference, and the slow threshold ramp with it
 * ----------------------------------------------------------------------------
-* The main ramp gains about 2 mV of swing per cycle, too coarse for a shift
-* of 2 mV, so both slow ramps cross the threshold at 2 mV/ms from its figure.
 alterparam en_low = $supply
 alterparam part = 1
 alterparam aggressor = 1
@@ -215,25 +246,11 @@ save xi xdut.xm
 tran 1u 11m 0 1u
 wrdata detector_mean_aggressor.data xi xdut.xm
 
-let fine_from = $threshold - 0.01
-let fine_to = $threshold + 0.01
+let fine_from = $ramp - 0.01
+let fine_to = $ramp + 0.01
 alterparam part = 3
 alterparam fine_low = $&fine_from
 alterparam fine_high = $&fine_to
-alterparam aggressor = 0
-reset
-option reltol=1e-4
-save amp_b swing
-tran 1u 23.5m 0 1u
-let half = $supply / 2
-meas tran fine_up   when v(amp_b)=half rise=1 from=3m
-meas tran swing_fu  find v(swing) at=fine_up
-meas tran fine_down when v(amp_b)=half fall=1 from=13.5m
-meas tran swing_fd  find v(swing) at=fine_down
-let quiet_mv = 500 * (swing_fu + swing_fd)
-set quiet = "$&quiet_mv"
-echo "threshold_slow_mv = $&quiet_mv"
-
 alterparam aggressor = 1
 reset
 option reltol=1e-4

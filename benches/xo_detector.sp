@@ -12,7 +12,7 @@ xo_detector: amplitude threshold of the drawn detector alone
 
 .param vdd        = 1.8
 .param xi_dc      = 0.2
-.param ramp_start = 2m
+.param ramp_start = 5m
 .param ramp_time  = 8m
 .param ramp_hold  = 0.5m
 .param full_swing = 0.5
@@ -57,12 +57,12 @@ set num_threads=1
 * Threshold against the ramped swing
 * ----------------------------------------------------------------------------
 save amp_b swing vdd
-tran 1u 18.5m 0 1u
-meas tran supply     find v(vdd) at=2m
+tran 1u 21.5m 0 1u
+meas tran supply     find v(vdd) at=4.9m
 let half = supply / 2
-meas tran trip_up    when v(amp_b)=half rise=1 from=2m
+meas tran trip_up    when v(amp_b)=half rise=1 from=5m
 meas tran swing_up   find v(swing) at=trip_up
-meas tran trip_down  when v(amp_b)=half fall=1 from=10.5m
+meas tran trip_down  when v(amp_b)=half fall=1 from=13.5m
 meas tran swing_down find v(swing) at=trip_down
 let threshold_mv      = 500 * (swing_up + swing_down)
 let threshold_up_mv   = 1e3 * swing_up

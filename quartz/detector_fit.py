@@ -20,6 +20,12 @@ STEP_AT      = 3.5e-3        # s
 SWING_OFF    = 6.0e-3        # s
 DROOP_WINDOW = (6.005e-3, 6.025e-3)
 
+# The detector is enabled at 50 us from its off state, and AMP_OK is first
+# read 4.85 ms later, where the search takes its first reading after an
+# enable at the shortest wait (4.82 ms).
+ZERO_AT      = 4.9           # ms, AMP_OK at zero swing
+RAMP_FROM    = 5.0           # ms, start of the 8 ms ramp to 500 mV
+
 
 def detector_lines(setup, swing_lines, mismatch_seed=None):
     return setup.transistor_lines(mismatch_seed) + [
@@ -50,11 +56,12 @@ def threshold_run(setup, seed=None, both_ways=False):
     ramps up alone, because the lag barely differs between samples.
     """
     name = "detector_nominal" if seed is None else f"detector_seed{seed}"
-    ramp = "min(max((time - 2m) / 8m, 0), 1)"
-    stop = "10.5m"
+    ramp = f"min(max((time - {RAMP_FROM}m) / 8m, 0), 1)"
+    stop = f"{RAMP_FROM + 8.5}m"
     if both_ways:
-        ramp = "min(max((time - 2m) / 8m, 0), min(max((18.5m - time) / 8m, 0), 1))"
-        stop = "18.5m"
+        ramp = (f"min(max((time - {RAMP_FROM}m) / 8m, 0), "
+                f"min(max(({RAMP_FROM + 16.5}m - time) / 8m, 0), 1))")
+        stop = f"{RAMP_FROM + 16.5}m"
     swing = [
         "vdet  det_s  0      pulse(0 {vdd} 50u 2n 2n 1 2)",
         "rdet  det_s  det_a  10k",
@@ -67,16 +74,16 @@ def threshold_run(setup, seed=None, both_ways=False):
     control = [
         "save amp_b swing vdd",
         f"tran 2u {stop} 0 2u",
-        "meas tran supply   find v(vdd) at=2m",
+        f"meas tran supply   find v(vdd) at={ZERO_AT}m",
         "let half = supply / 2",
-        "meas tran ok_zero  find v(amp_b) at=2m",
-        "meas tran ok_full  find v(amp_b) at=10.5m",
-        "meas tran trip     when v(amp_b)=half rise=1 from=2m",
+        f"meas tran ok_zero  find v(amp_b) at={ZERO_AT}m",
+        f"meas tran ok_full  find v(amp_b) at={RAMP_FROM + 8.5}m",
+        f"meas tran trip     when v(amp_b)=half rise=1 from={RAMP_FROM}m",
         "meas tran swing_at find v(swing) at=trip",
     ]
     if both_ways:
         control += [
-            "meas tran trip_down  when v(amp_b)=half fall=1 from=10.5m",
+            f"meas tran trip_down  when v(amp_b)=half fall=1 from={RAMP_FROM + 8.5}m",
             "meas tran swing_down find v(swing) at=trip_down",
             "let swing_at = (swing_at + swing_down) / 2",
         ]

@@ -32,6 +32,31 @@ def mean_run(tau=0.8e-3, error_high=1.5e-3, error_low=-0.8e-3, ripple=0.4e-3, st
 
 
 # ----------------------------------------------------------------------------
+# CLK aggressor
+# ----------------------------------------------------------------------------
+def write_mean(path, time, xi, mean):
+    np.savetxt(path, np.column_stack([time, xi, mean]))
+
+
+def test_aggressor_shift_is_the_larger_of_both_swings(tmp_path):
+    time, xi, mean = mean_run()
+    inside = time <= STEP_AT
+    quiet = detector_bench.mean_figures(time, xi, mean, RAISE_AT, STEP_AT)
+    moved = mean + np.where(time > RAISE_AT, -0.6e-3, 0.2e-3)
+    write_mean(tmp_path / "detector_mean_aggressor.data", time[inside], xi[inside], moved[inside])
+    figures = detector_bench.aggressor_figures(tmp_path, RAISE_AT, STEP_AT, quiet)
+    assert figures["aggressor_mean_shift_mv"] == pytest.approx(-0.6, abs=0.01)
+    assert figures["mean_error_200mv_aggressor_mv"] - quiet["mean_error_200mv_mv"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_a_missing_aggressor_run_fails(tmp_path):
+    time, xi, mean = mean_run()
+    quiet = detector_bench.mean_figures(time, xi, mean, RAISE_AT, STEP_AT)
+    with pytest.raises(MeasurementError, match="no transient output"):
+        detector_bench.aggressor_figures(tmp_path, RAISE_AT, STEP_AT, quiet)
+
+
+# ----------------------------------------------------------------------------
 # Mean reference
 # ----------------------------------------------------------------------------
 def test_mean_figures_read_a_known_first_order_mean():
