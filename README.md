@@ -1,10 +1,10 @@
 # javel-quartz
 
-javel-quartz is a 32.768 kHz Pierce crystal-oscillator IP for the sleep timer of a low-energy radio, on SKY130 with 1.8 V devices. It runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The core starts at full transconductance, and a search in the logic then lowers the core current one code at a time while the amplitude detector still reads the crystal amplitude as good. The detector's mean reference follows the XI mean within about 2 ms, so each decision rests on the amplitude that the crystal has at the end of the interval. The clock is squared from the difference of the two crystal pins, so supply ripple moves both inputs together and barely moves the crossing.
+javel-quartz is a 32.768 kHz Pierce crystal-oscillator IP for the sleep timer of a low-energy radio, on SKY130 with 1.8 V devices. It runs from 1.62 V to 1.98 V over 0 °C to 70 °C. The core starts at full transconductance, and a search in the logic then lowers the core current one code at a time while the amplitude detector still reads the crystal amplitude as good. The detector's mean reference follows the XI mean within about 1 ms, so each decision rests on the amplitude that the crystal has at the end of the interval. The clock is squared from the difference of the two crystal pins, so supply ripple moves both inputs together and barely moves the crossing.
 
 ## 1 Design
 
-The block diagram below shows the signal flow. The leaf cells are xschem schematics under `cells/`, the levels above them are hand-written SPICE under `spice/`, and the search is SystemVerilog under `rtl/`. The core (xo_pierce, xo_dac and xo_loadcap) is drawn by one short Magic Tcl script per cell under `layout/`, and the sign-off simulates its extracted layout. A single load unit, xo_loadcap_unit, is drawn like the array's units to hold their extraction to the kit's capacitance value.
+The block diagram below shows the signal flow. The leaf cells are xschem schematics under `cells/`, the levels above them are hand-written SPICE under `spice/`, and the search is SystemVerilog under `rtl/`. All six leaf cells are drawn by one short Magic Tcl script per cell under `layout/`, and the sign-off simulates their extracted layouts in every whole-circuit run. A single load unit, xo_loadcap_unit, is drawn like the array's units to hold their extraction to the kit's capacitance value.
 
 ```
                  +------------+ PBIAS  +----------------+ IOUT
@@ -29,13 +29,13 @@ The cells are listed in the following table.
 
 | Cell | View | Function |
 |---|---|---|
-| xo_bias | xschem | Beta-multiplier reference with a res_high_po resistor, a start-up that injects only until the wake detector reads awake, and the AWAKE flag |
+| xo_bias | xschem, Magic | Beta-multiplier reference with a res_high_po resistor of 160 equal segments, a start-up that injects only until the wake detector reads awake, and the AWAKE flag |
 | xo_dac | xschem, Magic | 4-bit binary-weighted self-cascoded PMOS current DAC, 194 nA at code 15 at tt with 1/2.3 µm source devices, units in one common-centroid array |
 | xo_pierce | xschem, Magic | NMOS M0 with a MOS feedback resistor held high by a biased pair, its gate coupled to both pins |
 | xo_loadcap | xschem, Magic | C1 on XI and C2 on XO from one array of equal cap_mim_m3_1 units sized for the kit's value, with dummies around it, C2 about twice C1, each pin routed over its own units only |
 | xo_loadcap_unit | xschem, Magic | One load unit drawn as in the array, whose extraction is held to the kit's area and perimeter value |
-| xo_detector | xschem | PMOS source-follower valley detector against a mean reference of two transconductor followers, five-transistor comparator |
-| xo_squarer | xschem | Self-biased differential squaring amplifier with PMOS inputs, XI against XO, rail-to-rail CLK |
+| xo_detector | xschem, Magic | PMOS source-follower valley detector against a mean reference of two transconductor followers with a bypassed bias, five-transistor comparator |
+| xo_squarer | xschem, Magic | Self-biased differential squaring amplifier with a cross-coupled PMOS input quad, XI against XO, rail-to-rail CLK |
 | xo_core, xo_analog | SPICE | Core with DAC and load capacitors, and the whole analog top with the reset gate |
 | xo_search | SystemVerilog, OpenROAD | Start at code 15, descend while AMP_OK, climb until AMP_OK, hold, detector off, SETTLED, floor code 3 held only after 3 s of high readings at the 250 ms and 1 s waits, placed and routed on sky130hd by the stock flow |
 | xo_core_model | Verilog-A | Model of M0 with the DAC current of each code, the feedback pair and the pin capacitances, and of the detector's valley follower, two-stage mean reference and averaging comparator, fitted at each corner to block simulations |
@@ -137,13 +137,52 @@ The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the 
 
 ## 3 Layout
 
-The three drawn cells are shown below, as `make layout` draws them (`layout/picture.py` renders each GDS with the PDK's KLayout layer colours). M0's four fingers sit in one row with the feedback pair beside them, under the two alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid for the 8-, 4- and 2-unit weights with the single unit at the centre and a dummy at each end, with the switches and gate drivers to the right. C1 sits on the diagonal of a three-by-three array of equal MIM units and C2 on the other six places, inside a ring of dummy units. XI and XO run on metal5 in the channels between the units, so neither crosses a plate of the other, and each top plate is contacted through one column of via3 under a metal4 strap cut back to 4 µm, which Magic extracts within 0.26 % of the kit's value.
+The six drawn cells are shown below, as `make layout` draws them (`layout/picture.py` renders each GDS with the PDK's KLayout layer colours). M0's four fingers sit in one row with the feedback pair beside them, under the two alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid for the 8-, 4- and 2-unit weights with the single unit at the centre and a dummy at each end, with the switches and gate drivers to the right. C1 sits on the diagonal of a three-by-three array of equal MIM units and C2 on the other six places, inside a ring of dummy units. XI and XO run on metal5 in the channels between the units, so neither crosses a plate of the other, and each top plate is contacted through one column of via3 under a metal4 strap cut back to 4 µm, which Magic extracts within 0.26 % of the kit's value.
+
+The reference's matched devices lie in three rows above its resistor, with the start-up block to one side. The detector's four device rows each have a source and drain channel below and a gate channel above, with every net on a fixed track, and its five MIM capacitors form a row of their own above the devices, so that no track runs under a plate. XI enters the detector at its west edge and runs only along the gate row of MV and MIA. The squarer's resistor takes the lower two thirds of the cell under its NMOS and PMOS rows, XI and XO enter on its west edge and CLK leaves on its east edge, away from the detector. The kit's MIM generator draws at most 30 µm by 30 µm, so the detector's CV, CA and CPB are each four equal units.
+
+The reference's matched groups are placed as in the following table.
+
+| Devices | Placement | Reason |
+|---|---|---|
+| M2 (16 units of 1/4) and M1 | One row of dummy, eight M2, M1, eight M2, dummy, the right half mirrored | The 16 to 1 ratio sets UT ln 8 across the resistor, and M2 centred on M1 cancels a linear gradient |
+| M2C (2 units) and M1C | Dummy, M2C, M1C, M2C, dummy above M1, with LVT dummies | M2C holds M2's drain near NBIAS only while it tracks M1C |
+| M4A, M4B and M3 | Dummy, M4A, M3, M4B, dummy, with M3C 20 µm aside | M3 on the centroid of M4 for the 2 to 1 branch ratio |
+| Resistor | 160 equal res_high_po segments of 0.35 µm by 22.42 µm in one row, a dummy segment at each end | Equal segments in equal surroundings |
+| Start-up, wake detector and enable logic | A block of their own, 20 µm or more from the matched groups | Their switching stays away from the ratio devices |
+
+The detector's matched groups are placed as in the following table.
+
+| Devices | Placement | Reason |
+|---|---|---|
+| MN1 and MN2 (4 units) | Dummy, MN2, MN2, MN1, MN2, MN2, dummy | Exact common centroid for the comparator's 4 to 1 input ratio |
+| MP1 (11 units) and MP2 | Dummy, six MP1, MP2, dummy, five MP1, dummy | Eleven units cannot share a centre with one, so a dummy takes the twelfth place and MP1's centroid lies an eleventh of a pitch from MP2 |
+| MDA1 to MDA4 and MOA1 to MOA4 | One row of dummy, A O A O O A O A, dummy, every unit with the same metal | The mirror turns a threshold difference between its stacks into mean error at about 9 mV per mV (design review P4), and the kit's model has no gradient |
+| MDB1, MDB2 and MOB1, MOB2 | Dummy, B O O B, dummy | Common centroid for the second mirror |
+| MIA and MFA, MIB and MFB | Adjacent pairs, each sharing its source diffusion | TA is one diffusion with a short metal1 column between VDD shields (design review P1) |
+| MPV (4 units) and MPM | Dummy, V, V, M, V, V, dummy in a well of their own | They set the followers' density ratio and so the threshold |
+| MV and MM | Each in a guard-ringed well of its own, tied to its source | Body on source |
+
+The squarer's matched groups are placed as in the following table.
+
+| Devices | Placement | Reason |
+|---|---|---|
+| MA1, MA2 (gate XO) and MB1, MB2 (gate XI) | Dummy, A, B, B, A, dummy in a well of their own tied to TAIL | Both halves share a centroid, so a linear gradient cancels in the duty cycle |
+| R0 to R79 | 80 equal res_high_po segments of 0.35 µm by 62.5 µm in one guard ring, a dummy at each end | Equal segments in equal surroundings |
+| MP1 and MP2, MN2 and MN1, MMD and MMO | Side by side in their rows | The bias mirrors and the mirror into COMPARE |
+| MLM, ML, MR and MRO | One row in that order | Each mirror pair adjacent and the load pair ML, MR at the centre |
 
 ![xo_pierce layout](doc/xo_pierce_layout.png)
 
 ![xo_dac layout](doc/xo_dac_layout.png)
 
 ![xo_loadcap layout](doc/xo_loadcap_layout.png)
+
+![xo_bias layout](doc/xo_bias_layout.png)
+
+![xo_detector layout](doc/xo_detector_layout.png)
+
+![xo_squarer layout](doc/xo_squarer_layout.png)
 
 ## 4 Use
 
