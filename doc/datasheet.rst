@@ -207,8 +207,8 @@ The negative resistance and the effective load capacitance are read with the
 motional arm removed and C0 and the strays kept. An AC current is driven
 between XI and XO, Z = V/I is read at 32.768 kHz, the negative resistance is
 −Re(Z) and the load capacitance is −1/(ω·Im(Z)) − C0. The Source column says
-whether a figure comes from the model, from the schematics or from the
-extracted layout of the core, whose parasitics are capacitance only.
+whether a figure comes from the model or from the extracted layouts of the
+six leaf cells, whose parasitics are capacitance only.
 
 .. include:: datasheet/characteristics.rst
 
@@ -298,7 +298,7 @@ model, with the whole search.
 7 Layout
 ========
 
-The core is drawn in Magic, and the three cells are shown below as make
+All six leaf cells are drawn in Magic, and they are shown below as make
 layout draws them from their GDS, with the PDK's KLayout layer colours. M0's
 four fingers sit in one row with the feedback pair beside them, under the two
 alike coupling capacitors. The DAC's 15 units lie in one row, common-centroid
@@ -309,21 +309,35 @@ other six places, inside a ring of dummy units. XI and XO run in channels
 between the units, so neither crosses a plate of the other, and each top
 plate is contacted through a short via3 strap.
 
+The reference's 16 M2 units are placed common-centroid about M1 with a dummy
+at each end, above its resistor of 160 equal segments. The detector's mean
+mirror lies in one interleaved common-centroid row with dummies, its
+comparator pairs are common-centroid, and its capacitors form a row of their
+own above the devices, so that no XI or TA track runs under a plate. The
+squarer's input quad is cross-coupled, and its CLK leaves on the side away
+from the detector.
+
 .. image:: xo_pierce_layout.png
 
 .. image:: xo_dac_layout.png
 
 .. image:: xo_loadcap_layout.png
 
+.. image:: xo_bias_layout.png
+
+.. image:: xo_detector_layout.png
+
+.. image:: xo_squarer_layout.png
+
 .. include:: datasheet/layout.rst
 
 8 What is not covered
 =====================
 
-The bias reference, the amplitude detector and the squaring amplifier are
-schematics. Only the core is drawn, and its extraction holds capacitance
-alone, so the figures of the whole circuit combine the extracted core with
-the schematics of the other blocks.
+Every leaf cell is drawn, but the extraction holds capacitance alone, so no
+figure includes the wires' resistance. Magic's extraction counts no
+capacitance to a MIM top plate, which the layouts keep clear of the pins and
+of the detector's tail node.
 
 No noise analysis was run, so the datasheet gives no phase noise or jitter.
 The period deviation row covers supply ripple alone.

@@ -261,7 +261,7 @@ def plot_impedance(curves, supplies, note):
         axes.set_xlabel("code")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    figure.suptitle("Pin impedance at 32.768 kHz, extracted core, each corner's supply", fontsize=10)
+    figure.suptitle("Pin impedance at 32.768 kHz, extracted core and reference, each corner's supply", fontsize=10)
     return _png(figure, note)
 
 
