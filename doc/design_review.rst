@@ -14,8 +14,9 @@ typical was then reviewed in the same way, with short runs of its own (L1 to
 L5), and the fixes of that review and of the drawn core are in section 3.
 Where the part that covers a fault is not built yet, its row says so. The
 review of the signed-off design and of the plan of its second revision is in
-section 6, and the review of the present-amplitude detector (E1 to E5) in
-section 7.
+section 6, the review of the present-amplitude detector (E1 to E5) in
+section 7, and the review of the three cells drawn last (P1 to P4) in
+section 8.
 
 2 Findings
 ==========
@@ -657,7 +658,7 @@ power, which this revision does not build, and their rows say so.
 The detector, the search RTL, the logic bench, the load array's coupling row
 and the CI's cost were reviewed again (E1 to E5). The table below gives each
 finding with its fix and the run or test that covers it. Figures come from
-the runs named in section 8. E2, the logic bench's amplitudes typed in from
+the runs named in section 9. E2, the logic bench's amplitudes typed in from
 an early run, belongs to the fast search mode, which this revision does not
 build.
 
@@ -741,7 +742,103 @@ code 0, since the co-simulated search's state flops were not reset (failure
 note 41), so the first reading after the enable was not checked in the whole
 circuit from an amplitude under the threshold.
 
-8 Runs
+8 Reference, detector and squarer drawn
+=======================================
+
+The reference, the detector and the squarer were reviewed before they were
+drawn (P1 to P4). The squarer and the reference showed no fault. The
+detector's mean path turned a few femtofarads of its own wiring into more
+than its 5 mV error budget, so it was changed before it was drawn, and all
+six leaves are now drawn and extracted in every whole-circuit run. The table
+below gives each finding with its fix and the run or test that covers it.
+The figures come from the runs named in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first mean transconductor's tail TA follows the XI valley, and
+       at 1.4 nA its capacitance turned into mean error: 5 fF on TA moved
+       the mean error at 500 mV by -7.87 mV at tt, -14.39 mV at ss and
+       -4.35 mV at ff.
+     - The mean-error rows on the extracted detector
+     - The first tail is six 1/8 units, about 8.5 nA at tt, with CA at
+       40 x 40 um. The comparator's tail and second-stage sink were
+       lengthened to fund it within the 30 nA current row (failure notes 44
+       and 45). TA is drawn as one shared source diffusion of MIA and MFA
+       with a short metal1 column between VDD shields, 2.54 fF in all
+       extracted, so the cell keeps a budget of 3 fF on TA.
+     - The detector bench's parasitic parameters on the schematic: 5 fF
+       on TA moves the mean error by -0.68 mV, -1.09 mV and -0.57 mV at
+       tt, ss and ff, and 3 fF by {TA3}. The mean-error rows on the
+       extracted cell in CI, and quartz/couplings.py with
+       tests/test_detector_layout.py on the extracted TA.
+   * - P2
+     - PB biases every PMOS source at about 10 MOhm. 0.5 fF from XI to PB
+       moved the mean error by -3.59 mV at tt, and 0.5 fF from TA to PB
+       by -2.07 mV. Magic sees no capacitance to a MIM top plate.
+     - The mean-error, ripple and threshold rows
+     - PB is bypassed to VDD by a 3.3 pF MIM (CPB), whose cost to the
+       enable is in the valid-time row. XI enters on the follower side and
+       runs only along the gate row of MV and MIA, and no XI or TA metal
+       lies over a MIM plate of the cell.
+     - 0.5 fF from XI to PB and from TA to PB now move the mean error by
+       at most 0.53 mV and 0.30 mV at any corner on the schematic. The
+       extracted couplings are 0.225 fF from XI to PB, 0.335 fF from TA to
+       PB and none from XI to XM, printed by CI against their budgets. The
+       KLayout check in tests/test_detector_layout.py finds no XI or TA
+       metal over a plate, and catches a planted XI track into CA.
+   * - P3
+     - A clock in step with the XI crossings, 0.2 fF into PB and 1 fF
+       into DBIAS, moved the mean error by +3.27 mV at tt and the threshold
+       by -2.04 mV to -2.63 mV, and no row could see it.
+     - Threshold and mean error on silicon
+     - CPB on PB and a 0.8 pF MIM (CDB) from DBIAS to VSS. CLK is not a
+       net of the detector, and the squarer's CLK leaves on its east side,
+       away from the detector.
+     - The detector bench's aggressor case and its rows
+       detector_aggressor_mean_shift (at most 1 mV) and
+       detector_aggressor_threshold_shift (at most 2 mV): the mean error moves by -0.11 mV, -0.18 mV and
+       +0.07 mV at tt, ss and ff, and the threshold by -0.11 mV, +0.10 mV and
+       -0.13 mV.
+   * - P4
+     - The mean mirror MDA/MOA turns a threshold difference between its
+       stacks into mean error at about 9 mV per mV, and a placement that
+       put the stacks apart would pass CI.
+     - The threshold sigma on silicon
+     - MDA with MOA as one interleaved common-centroid row of their eight
+       units with dummies and the same metal over both, and MIA with MFA
+       and MIB with MFB as adjacent pairs. The valley follower MV, the
+       largest single term of the threshold's spread, went from 0.42/4 to
+       0.84/8 and MM from 4/4 to 2/8 (failure note 52).
+     - The README's matching table, and detector_threshold_sigma on the
+       extracted cell: {SIGMA}.
+
+Two findings were met while drawing. The calibration's mismatch set and the
+detector bench read AMP_OK and started the threshold ramp 1.95 ms after the
+enable, before the drawn detector is valid, so 10 of 30 samples at ss read
+high at zero swing. They now read just after the search's first reading at
+the shortest wait, 4.85 ms after the enable (failure note 53). And the
+comparator, with its tail at 1.5 nA, lags the 62.5 mV/ms ramp by 20 mV to
+35 mV, more on the rise, so the mean of the ramp's crossings at ff lay
+5.6 mV above the level that a steady swing sees. The detector bench now
+takes its threshold from a second ramp at 2 mV/ms across the first one's
+figure, and the level rows 5 mV either side of it hold at every corner.
+
+All the detector's parasitics at their budgets together, on the schematic,
+move the mean error at 500 mV by -1.50 mV, -1.94 mV and -1.38 mV at tt, ss
+and ff, and the threshold by +0.72 mV to +0.80 mV. The drawn cell's own
+parasitics together, its extraction against the schematic, move them by
+-0.57 mV, -0.68 mV and -0.53 mV at tt, ss and ff, and the threshold by
++0.29 mV, +0.19 mV and +0.06 mV.
+
+9 Runs
 ======
 
 The figures of section 5 come from the ``.ci/run`` of commit 31beaca on a

@@ -8,14 +8,16 @@ from pathlib import Path
 NETLIST = Path(__file__).resolve().parent.parent / "build" / "extracted" / "xo_detector.spice"
 
 # The design review's budgets, section "Review of the three cells still to
-# be drawn" (P1 and P2), in fF. TA's total counts every extracted capacitor
-# on TA, whatever its other net, since each other net is a supply, a bias
-# or a signal that moves far less than TA.
+# be drawn" (P1 and P2), in fF, with TA's at the 3 fF that the drawing keeps
+# instead of 5 fF, since 5 fF on TA alone moves the mean error by 1.09 mV at
+# ss. TA's total counts every extracted capacitor on TA, whatever its other
+# net, since each other net is a supply, a bias or a signal that moves far
+# less than TA.
 BUDGETS = {
     "XI to PB": (("xi", "pb"), 0.5),
     "TA to PB": (("ta", "pb"), 0.5),
     "XI to XM": (("xi", "xm"), 0.5),
-    "TA total": (("ta", None), 5.0),
+    "TA total": (("ta", None), 3.0),
 }
 
 

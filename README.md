@@ -117,6 +117,9 @@ Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayou
 | xo_loadcap | 173.9 µm × 144.9 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 2.0096 | ff |
 | xo_loadcap | | Capacitance from XI to XO at 32.768 kHz | at most 5 fF | 0 fF | every corner |
 | xo_loadcap_unit | 37.9 µm × 31.2 µm | One unit's extracted capacitance against the kit's area and perimeter value | -0.5 % to 0.5 % | 0.257 % | ff |
+| xo_bias | 140.5 µm × 56.5 µm | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | {BIASROW} |
+| xo_detector | 219.5 µm × 90.4 µm | XI swing amplitude at which AMP_OK rises, cell alone | 230 mV to 390 mV | {DETROW} |
+| xo_squarer | 69.6 µm × 101.2 µm | Duty cycle at 200 mV of swing, cell alone | 40 % to 60 % | {SQROW} |
 
 Magic extracts no capacitance at all from XI to XO, since its extraction does not count capacitance to the MIM top plate. The fringe between an XI track and the edge of a neighbouring C2 plate is therefore not counted. By hand it is about 2.9 fF, for the 100 µm of XI track that runs 1.0 µm to 1.2 µm from a C2 plate edge, at the 29 aF/µm that the kit's Magic tech file gives for a metal5 edge 1 µm from a metal3 plate. The M0 transconductance rose from 3.80 µS with the DAC's larger current.
 
@@ -128,6 +131,34 @@ The planted fault `tests/faults/loadcap_xi_over_c2.patch` steps XI up from one c
 | With loadcap_xi_over_c2 | 0.082 fF | about 5.5 fF |
 
 The 0.082 fF is Magic's coupling from the moved XI track to the XO metal 7.4 µm to 7.6 µm from it, inside Magic's 8 µm side halo. The own check `tests/test_loadcap_layout.py` draws the array with and without the patch and traces each pin's metal5 to its top plates in KLayout. It finds 39.7 µm² of XI metal5 over a C2 plate with the patch and no metal5 of either pin over the other pin's plates without it. The extracted figures come from `signoff run signoff/xo_loadcap.toml` on commit e97addc, which ended in SIGNOFF OPEN with only that fault open, and the overlap from `python3 -m pytest tests/test_loadcap_layout.py` on the same commit.
+
+The detector's mean path was changed before it was drawn so that the parasitics of a compact drawing barely move it (design review, findings P1 to P3). The first transconductor's tail is six times larger, PB is bypassed to VDD by 3.3 pF and DBIAS to VSS by 0.8 pF, and the comparator's tail and second-stage sink were lengthened to keep the detector under its 30 nA current row. The following table gives the budgets of the detector's wiring and what the drawn cell extracts, as `python3 -m quartz.couplings` prints it in CI. TA's budget is the 3 fF that the drawing keeps, under the review's 5 fF, and CLK is not a net of the detector, so its couplings are only in the detector bench's aggressor case.
+
+| Parasitic | Budget | Drawn cell, extracted |
+|---|---|---|
+| TA to every other net | 3 fF | 2.54 fF |
+| XI to PB | 0.5 fF | 0.225 fF |
+| TA to PB | 0.5 fF | 0.335 fF |
+| XI to XM | 0.5 fF | 0 fF |
+| CLK to PB | 0.2 fF | not a net of the cell |
+| CLK to DBIAS | 1 fF | not a net of the cell |
+
+The following table gives how far each parasitic moves the mean error at 500 mV of swing and the threshold, before and after the change. Each figure is the detector bench's with one of its parasitic parameters set (`signoff sim signoff/xo.toml detector --corner C --at extra_ta=5e-15`, and likewise xi_pb, ta_pb and xi_xm) less the same bench without it. Before is the schematic of commit c5aabe4 run with this revision's bench, and after is the schematic of commit ae9cbc9 with the detector's layout key removed, so that no drawn wiring is counted twice. The aggressor rows are the bench's own rows, after on the extracted cell in the `.ci/run` below. The threshold is the slow ramp's in both.
+
+| Parasitic | Figure | Before tt | Before ss | Before ff | After tt | After ss | After ff |
+|---|---|---|---|---|---|---|---|
+| 5 fF from TA to ground | mean error | -7.87 mV | -14.39 mV | -4.35 mV | -0.68 mV | -1.09 mV | -0.57 mV |
+| 5 fF from TA to ground | threshold | +3.17 mV | +4.19 mV | +2.52 mV | +0.37 mV | +0.44 mV | +0.37 mV |
+| 3 fF from TA to ground | mean error | | | | {TA3} |
+| 0.5 fF from XI to PB | mean error | -3.59 mV | -4.10 mV | -2.97 mV | -0.52 mV | -0.50 mV | -0.53 mV |
+| 0.5 fF from XI to PB | threshold | +1.46 mV | +1.36 mV | +1.66 mV | +0.22 mV | +0.20 mV | +0.28 mV |
+| 0.5 fF from TA to PB | mean error | -2.07 mV | -2.69 mV | -1.59 mV | -0.28 mV | -0.30 mV | -0.28 mV |
+| 0.5 fF from TA to PB | threshold | +0.87 mV | +0.87 mV | +0.89 mV | +0.13 mV | +0.12 mV | +0.15 mV |
+| 0.5 fF from XI to XM | mean error | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV |
+| CLK aggressor | mean error | +3.27 mV | +2.76 mV | +3.31 mV | {AG1} |
+| CLK aggressor | threshold | -2.04 mV | -1.95 mV | -2.63 mV | {AG2} |
+
+Each parasitic alone at its budget moves the mean error by at most 1 mV and the threshold by at most 0.5 mV at every corner. At the review's 5 fF, TA alone moves the mean error by 1.09 mV at ss, which is why its budget is the drawn 3 fF. All four parasitics together at their budgets, with TA at 5 fF, move the mean error by -1.50 mV, -1.94 mV and -1.38 mV at tt, ss and ff on the schematic, so the budgets hold one at a time, not all at once. The drawn cell's own parasitics all together, its extraction against the schematic at commit ae9cbc9, move the mean error by -0.57 mV, -0.68 mV and -0.53 mV at tt, ss and ff, and the threshold by +0.29 mV, +0.19 mV and +0.06 mV. XI to XM moves the mean error by nothing, and the ripple at 500 mV from 0.22 mV to 0.28 mV at tt.
 
 Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
 
