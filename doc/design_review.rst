@@ -776,9 +776,9 @@ The figures come from the runs named in section 9.
        extracted, so the cell keeps a budget of 3 fF on TA.
      - The detector bench's parasitic parameters on the schematic: 5 fF
        on TA moves the mean error by -0.68 mV, -1.09 mV and -0.57 mV at
-       tt, ss and ff, and 3 fF by {TA3}. The mean-error rows on the
-       extracted cell in CI, and quartz/couplings.py with
-       tests/test_detector_layout.py on the extracted TA.
+       tt, ss and ff, and 3 fF by -0.38 mV, -0.62 mV and -0.33 mV. The
+       mean-error rows on the extracted cell in CI, and quartz/couplings.py
+       with tests/test_detector_layout.py on the extracted TA.
    * - P2
      - PB biases every PMOS source at about 10 MOhm. 0.5 fF from XI to PB
        moved the mean error by -3.59 mV at tt, and 0.5 fF from TA to PB

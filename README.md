@@ -149,7 +149,8 @@ The following table gives how far each parasitic moves the mean error at 500 mV 
 |---|---|---|---|---|---|---|---|
 | 5 fF from TA to ground | mean error | -7.87 mV | -14.39 mV | -4.35 mV | -0.68 mV | -1.09 mV | -0.57 mV |
 | 5 fF from TA to ground | threshold | +3.17 mV | +4.19 mV | +2.52 mV | +0.37 mV | +0.44 mV | +0.37 mV |
-| 3 fF from TA to ground | mean error | | | | {TA3} |
+| 3 fF from TA to ground | mean error | | | | -0.38 mV | -0.62 mV | -0.33 mV |
+| 3 fF from TA to ground | threshold | | | | +0.21 mV | +0.26 mV | +0.22 mV |
 | 0.5 fF from XI to PB | mean error | -3.59 mV | -4.10 mV | -2.97 mV | -0.52 mV | -0.50 mV | -0.53 mV |
 | 0.5 fF from XI to PB | threshold | +1.46 mV | +1.36 mV | +1.66 mV | +0.22 mV | +0.20 mV | +0.28 mV |
 | 0.5 fF from TA to PB | mean error | -2.07 mV | -2.69 mV | -1.59 mV | -0.28 mV | -0.30 mV | -0.28 mV |
