@@ -161,7 +161,7 @@ The following table gives how far each parasitic moves the mean error at 500 mV 
 
 Each parasitic alone at its budget moves the mean error by at most 1 mV and the threshold by at most 0.5 mV at every corner. At the review's 5 fF, TA alone moves the mean error by 1.09 mV at ss, which is why its budget is the drawn 3 fF. All four parasitics together at their budgets, with TA at 5 fF, move the mean error by -1.50 mV, -1.94 mV and -1.38 mV at tt, ss and ff on the schematic, so the budgets hold one at a time, not all at once. The drawn cell's own parasitics all together, its extraction against the schematic at commit ae9cbc9, move the mean error by -0.57 mV, -0.68 mV and -0.53 mV at tt, ss and ff, and the threshold by +0.29 mV, +0.19 mV and +0.06 mV. XI to XM moves the mean error by nothing, and the ripple at 500 mV from 0.22 mV to 0.28 mV at tt.
 
-Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`.
+Each block's shortest bench was also run once at the crossings of the supply, temperature and passive ranges, outside CI, by `make crossings JOBS=2` on commit d5329c1. The record is in `doc/crossings.rst`, and every row is met there. The case that the last revision left open, code 15 at ff devices with high resistors and capacitors at 1.98 V and 70 °C, now reads 600.5 kOhm, and 548.5 kOhm in the worst of 30 mismatch samples (`signoff sim` of zin at that crossing on commit 1f4b7b0), because the DAC unit's source device is 2.3 µm long instead of 3 µm. The attempts are in `doc/attempts/`. The crossings were not rerun for this revision, whose drawn reference gives about 7 % more current at ff than its schematic did (failure note 42).
 
 The start-up search at tt, from `make run CORNER=tt` on commit 7dee27e with the extracted core and drawn by `plot_run` in `quartz/deck.py`, is shown below. The crystal starts at 450 mV of gate amplitude, the wait is 32 cycles, and the code walks from 15 to the floor code 3 and holds there. The picture predates the floor rule of this revision, under which the search holds the floor only after three high readings there, and the blank of at least 128 cycles after each enable, so SETTLED now rises at 18.65 ms at every corner (the `.ci/run` of commit 519978e, with EN pulsed low at 40 us).
 
