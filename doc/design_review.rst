@@ -818,7 +818,8 @@ The figures come from the runs named in section 9.
        largest single term of the threshold's spread, went from 0.42/4 to
        0.84/8 and MM from 4/4 to 2/8 (failure note 52).
      - The README's matching table, and detector_threshold_sigma on the
-       extracted cell: {SIGMA}.
+       extracted cell, 7.74 mV, 7.56 mV and 7.94 mV at tt, ss
+       and ff.
 
 Two findings were met while drawing. The calibration's mismatch set and the
 detector bench read AMP_OK and started the threshold ramp 1.95 ms after the
@@ -864,3 +865,14 @@ fault of E3 open. The valid times at an XI mean of 0.22 V come from
 frequency figures at two and three step settings come from ``signoff sim`` of
 the clock bench at tt and the run bench at ss, one run each, on the branch
 that added the correction, and the overlap of E3 from the layout test.
+
+The figures of section 8 come from the ``.ci/run`` of commit ee79bc7 on a
+clean clone held to two cores, which ended in SIGNOFF PASS for the IP and
+every drawn cell but the load array, whose sign-off ended in SIGNOFF OPEN
+with only the planted fault of E3 open. The sensitivities before the change
+come from ``signoff sim`` of the detector bench of this revision, with one
+parasitic parameter set, on the schematic of commit c5aabe4, and those after
+it from the same runs on the schematic of commit ae9cbc9 with the detector's
+layout key removed. The threshold sigma of the first extracted cell and the
+squarer's bench times come from design runs outside CI. That run took 156.2
+CPU-minutes, over the budget of 150 (the README, section 5).

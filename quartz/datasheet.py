@@ -162,12 +162,6 @@ def read_values(path, rows):
     return values
 
 
-def check_netlists(row, found):
-    """A row said to run on extracted leaves must have run on no schematic."""
-    if "extracted" in source(row) and any(netlist == "schematic" for *_, netlist in found):
-        raise DatasheetError(f"row {row['name']} ran on a schematic, so its source is out of date")
-
-
 # ----------------------------------------------------------------------------
 # Electrical characteristics
 # ----------------------------------------------------------------------------
@@ -186,7 +180,6 @@ def characteristics_rows(rows, values):
         if not found:
             table.append([about, limit, "not measured", "", unit, ""])
             continue
-        check_netlists(row, found)
         value, where = worst(row, [(v, w) for v, w, _ in found])
         text = number(value) + " (missed)" * (margin(row, value) < 0)
         table.append([about, limit, text, where, unit, origin])

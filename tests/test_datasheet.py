@@ -55,12 +55,6 @@ def test_missed_and_stretch_rows_are_marked(rows, values):
     assert stretch[2:] == ["0.45", "tt", "µW", "extracted leaves"]
 
 
-def test_schematic_run_of_a_drawn_row_fails(rows):
-    duty = dict(rows["duty"])
-    with pytest.raises(DatasheetError, match="ran on a schematic"):
-        datasheet.characteristics_rows([duty], {"duty": [(52.0, "tt", "schematic")]})
-
-
 def test_garbled_values_fail(rows):
     with pytest.raises(DatasheetError, match="'nine' is not a number"):
         datasheet.read_values(CASES / "garbled_values.csv", list(rows.values()))

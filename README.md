@@ -44,69 +44,72 @@ The model is compiled by OpenVAF (`models/xo_core.va`). The commands that use it
 
 ## 2 Results
 
-The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit 519978e on a clean clone, which ended in SIGNOFF PASS for the IP and for every drawn cell but the load array. The load array's sign-off ended in SIGNOFF OPEN, with only its planted XI-over-C2 fault open on the pending list, for the reason given below the drawn-cell table. The Source column says what each figure was simulated on. The drawn core is its extracted layout (capacitance only), and the reference, detector and squarer are still schematics, which is why signoff writes every status as met on the schematic, shortened to met here. The amplitude and the held margin come from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the extracted core at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
+The table below is the specification table (build/signoff/xo/spec/table.md) of the `.ci/run` of commit ee79bc7 on a clean clone held to two cores, which ended in SIGNOFF PASS for the IP and for every drawn cell but the load array. The load array's sign-off ended in SIGNOFF OPEN, with only its planted XI-over-C2 fault open on the pending list, for the reason given below the drawn-cell table. The Source column says what each figure was simulated on. Every leaf of the IP is its extracted layout (capacitance only). The benches' own kit standard cells, the logic's input buffers and the reset gate, are simulated from their SPICE netlists, which is why signoff writes most statuses as met on the schematic, shortened to met here. The amplitude and the held margin come from the model, calibrated from code 15 at the 1 s wait with the detector offset at plus and minus 3 sigma, and the negative resistance at the calibrated code and the power come from the transistors at the code that the model calibration gives. The Worst column gives the worst value over the corners that each row names, and Where gives its corner. The corners are tt (1.8 V, 27 °C), ss (1.62 V, 0 °C) and ff (1.98 V, 70 °C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Negative resistance at code 15 (extracted core) | at least 500 | 681.99 | kOhm | ss | 681.99 | 847.62 | met | extracted core |
-| Negative resistance at the calibrated code (extracted core) | at least 150 | 208.49 | kOhm | ss | 208.49 | 307.05 | met | extracted core |
-| Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.67007 | ppm | tt | -0.67007 | -0.62006 | met | extracted core |
-| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 280.47 | mV | ss | 280.47 | 389.81 | met | model |
-| Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.0717 | % | tt | 2.0717 | 2.0717 | met | model against extracted core |
-| Supply power, steady state at the calibrated code | at most 1.2 | 0.253 | uW | tt | 0.253 | 0.253 | met | extracted core, other blocks schematic |
-| Output duty cycle | at least 40, at most 60 | 53.213 | % | tt | 52.885 | 53.213 | met | extracted core, other blocks schematic |
-| Output duty cycle under mismatch | at least 40, at most 60 | 54.595 | % | tt sample 27 | 51.155 | 54.595 | met | extracted core, other blocks schematic |
-| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 18.411 | ns | ff | 5.5234 | 18.411 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -11.398 | ppm | tt | -11.398 | -11.398 | met | extracted core, other blocks schematic |
-| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -28.723 | ppm | ss | -28.723 | -11.643 | met | extracted core, other blocks schematic |
-| Reference settled after supply ramp or enable | at most 1000 | 12.401 | us | ss | 11.122 | 12.401 | met | schematic |
-| Start-up injection once the reference is awake | at most 1 | 0.0016133 | nA | ff | 6.9379e-06 | 0.0016133 | met | schematic |
-| Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.31568 |  | ff | 0.29336 | 0.31568 | met | schematic |
-| Squaring amplifier toggling after supply ramp | at most 1000 | 23.218 | us | ss | 22.651 | 23.218 | met | schematic |
+| Negative resistance at code 15 (extracted core) | at least 500 | 649.05 | kOhm | ss | 649.05 | 858.41 | met | extracted leaves |
+| Negative resistance at the calibrated code (extracted core) | at least 150 | 243.15 | kOhm | ss | 243.15 | 325.7 | met | extracted leaves |
+| Frequency shift from 1.62 V to 1.98 V, from the effective load capacitance (extracted core) | at least -3, at most 3 | -0.67007 | ppm | ff | -0.67007 | -0.54605 | met | extracted leaves |
+| Gate-node amplitude after calibration (model) | at least 200, at most 500 | 401.2 | mV | ff | 312.35 | 401.2 | met | model |
+| Model against transistors, negative resistance, codes 4 to 15 | at most 10 | 2.082 | % | tt | 2.082 | 2.082 | met | model against extracted leaves |
+| Supply power, steady state at the calibrated code | at most 1.2 | 0.27579 | uW | tt | 0.27579 | 0.27579 | met | extracted leaves |
+| Output duty cycle | at least 40, at most 60 | 52.994 | % | tt | 52.645 | 52.994 | met | extracted leaves |
+| Output duty cycle under mismatch | at least 40, at most 60 | 55.17 | % | tt sample 14 | 51.528 | 55.17 | met | extracted leaves |
+| Period deviation, peak to peak, 30 mV 1 MHz square ripple on VDD | at most 100 | 29.209 | ns | ff | 19.057 | 29.209 | met | extracted leaves |
+| Clock frequency error, whole circuit, code as a pin | at least -100, at most 100 | -9.9598 | ppm | tt | -9.9598 | -9.9598 | met | extracted leaves |
+| Clock frequency error, whole circuit with the search co-simulated | at least -100, at most 100 | -28.77 | ppm | ss | -28.77 | -10.275 | met | extracted leaves |
+| Reference settled after supply ramp or enable | at most 1000 | 15.327 | us | ss | 11.538 | 15.327 | met | extracted leaves |
+| Start-up injection once the reference is awake | at most 1 | 0.001612 | nA | ff | 6.9458e-06 | 0.001612 | met | extracted leaves |
+| Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.33568 |  | ss | 0.33098 | 0.33568 | met | extracted leaves |
+| Squaring amplifier toggling after supply ramp | at most 1000 | 23.936 | us | ss | 23.129 | 23.936 | met | extracted leaves |
 | Self-checking bench of the search around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL around the model |
 | Reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | search RTL |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 | 5.7006 | ns | tt | 5.7006 | 5.7006 | met | routed search |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 | 0.12028 | ns | tt | 0.12028 | 0.12028 | met | routed search |
 | Routing and design-rule violations after the flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed search |
-| Valid clock after a 1 mV kick (model) | at most 400 | 4.9761 | ms | ss | 4.9761 | 4.9761 | met (stretch) | model |
-| Settled code after a 1 mV kick (model) | at most 4 | 4.0772 | s | ss | 4.0772 | 4.0772 | missed (stretch) | model |
-| Supply power, steady state at the calibrated code | at most 0.6 | 0.253 | uW | tt | 0.253 | 0.253 | met (stretch) | extracted core, other blocks schematic |
-| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.349 | % | tt amplitude=0.2 duty_only=1 | 52.885 | 53.349 | met | extracted core, other blocks schematic |
-| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 12.097 | ns | ff amplitude=0.2 | 4.2704 | 12.097 | met | extracted core, other blocks schematic |
-| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 26.935 | mV | ff | 21.295 | 26.935 | met | extracted core, other blocks schematic |
-| AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| Mismatch samples, of 30, with AMP_OK high at zero XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Mismatch samples, of 30, with AMP_OK low at 500 mV XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 355.81 | mV | ff | 272.88 | 355.81 | met | schematic |
-| Mean reference, 63 % time to a 50 mV step of the XI mean at 500 mV swing | at most 25 | 1.9432 | ms | ss | 0.77437 | 1.9432 | met | schematic |
-| Mean reference ripple, peak to peak, at 500 mV swing | at most 1 | 0.16675 | mV | ff | 0.071805 | 0.16675 | met | schematic |
-| Mean reference less the XI mean at 200 mV swing | at least -5, at most 5 | 2.1363 | mV | ss | 1.1985 | 2.1363 | met | schematic |
-| Mean reference less the XI mean at 500 mV swing | at least -5, at most 5 | 0.6352 | mV | tt | 0.12144 | 0.6352 | met | schematic |
-| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV above the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV below the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| AMP_OK at the end of a steady swing 5 mV above the threshold (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| AMP_OK at the end of a steady swing 5 mV below the threshold (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Detector supply current while enabled, larger of zero and 500 mV swing | at most 30 | 26.822 | nA | ff | 17.656 | 26.822 | met | schematic |
-| Time from DET_EN's rise until AMP_OK reads a steady swing 10 mV under or over the threshold | at most 3.8 | 3.0542 | ms | ss | 1.9508 | 3.0542 | met | schematic |
-| Detector threshold, sigma over 30 mismatch samples | at most 10 | 8.4165 | mV | ff | 8.1107 | 8.4165 | met | schematic |
-| Negative resistance at the floor code 3 | at least 75 | 156.14 | kOhm | ss | 156.14 | 230.24 | met | extracted core |
-| Negative resistance at the floor code 3 under mismatch | at least 75 | 162.22 | kOhm | tt full_sweep=0 sample 3 | 162.22 | 212.64 | met | extracted core |
-| Negative resistance at code 15 under mismatch | at least 500 | 724.21 | kOhm | tt full_sweep=0 sample 14 | 724.21 | 805.92 | met | extracted core |
-| Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.55737 |  | tt sample 24 | 0.55737 | 0.94968 | met | extracted DAC, schematic reference |
-| Held amplitude above the threshold at the same offset, after calibration (model) | at least 0 | 9.3108 | mV | ff | 9.3108 | 40.887 | met | model |
+| Valid clock after a 1 mV kick (model) | at most 400 | 24.983 | ms | ss | 24.983 | 24.983 | met (stretch) | model |
+| Settled code after a 1 mV kick (model) | at most 4 | 4.3317 | s | ss | 4.3317 | 4.3317 | missed (stretch) | model |
+| Supply power, steady state at the calibrated code | at most 0.6 | 0.27579 | uW | tt | 0.27579 | 0.27579 | met (stretch) | extracted leaves |
+| Output duty cycle at a gate amplitude of 200 mV | at least 40, at most 60 | 53.124 | % | tt amplitude=0.2 duty_only=1 | 52.658 | 53.124 | met | extracted leaves |
+| Period deviation under 30 mV 1 MHz ripple at a gate amplitude of 200 mV | at most 100 | 43.178 | ns | ss amplitude=0.2 | 20.253 | 43.178 | met | extracted leaves |
+| Mean of XI - XO at a gate amplitude of 270 mV | at least -60, at most 60 | 26.912 | mV | ff | 21.463 | 26.912 | met | extracted leaves |
+| AMP_OK at zero XI swing, detector enabled (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| AMP_OK at 500 mV XI swing, detector enabled (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted leaves |
+| Mismatch samples, of 30, with AMP_OK high at zero XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| Mismatch samples, of 30, with AMP_OK low at 500 mV XI swing | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| Detector threshold, XI swing amplitude at which AMP_OK rises | at least 230, at most 390 | 353.29 | mV | ff | 294.66 | 353.29 | met | extracted leaves |
+| Mean reference, 63 % time to a 50 mV step of the XI mean at 500 mV swing | at most 25 | 0.80618 | ms | ss | 0.29895 | 0.80618 | met | extracted leaves |
+| Mean reference ripple, peak to peak, at 500 mV swing | at most 1 | 0.49209 | mV | ff | 0.071232 | 0.49209 | met | extracted leaves |
+| Mean reference less the XI mean at 200 mV swing | at least -5, at most 5 | 2.4243 | mV | ss | 1.5522 | 2.4243 | met | extracted leaves |
+| Mean reference less the XI mean at 500 mV swing | at least -5, at most 5 | 1.5893 | mV | ss | 1.2711 | 1.5893 | met | extracted leaves |
+| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV above the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| AMP_OK level changes in the last 32 cycles at a steady swing 5 mV below the threshold | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| AMP_OK at the end of a steady swing 5 mV above the threshold (1 is high) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted leaves |
+| AMP_OK at the end of a steady swing 5 mV below the threshold (1 is high) | at most 0 | 0 |  | tt | 0 | 0 | met | extracted leaves |
+| Detector supply current while enabled, larger of zero and 500 mV swing | at most 30 | 28.419 | nA | ff | 14.373 | 28.419 | met | extracted leaves |
+| Time from DET_EN's rise until AMP_OK reads a steady swing 10 mV under or over the threshold | at most 3.8 | 3.4095 | ms | ss | 1.7171 | 3.4095 | met | extracted leaves |
+| Mean reference error moved by the CLK aggressor | at least -1, at most 1 | -0.18241 | mV | ss | -0.18241 | 0.066023 | met | extracted leaves |
+| Detector threshold moved by the CLK aggressor | at least -2, at most 2 | -0.12875 | mV | ff | -0.12875 | 0.1012 | met | extracted leaves |
+| Detector threshold, sigma over 30 mismatch samples | at most 10 | 7.9361 | mV | ff | 7.5579 | 7.9361 | met | extracted leaves |
+| Squaring amplifier wake time from EN's rise, supply settled | at most 1000 | 15.459 | us | ss | 14.666 | 15.459 | met | extracted leaves |
+| Negative resistance at the floor code 3 | at least 75 | 145.84 | kOhm | ss | 145.84 | 244.95 | met | extracted leaves |
+| Negative resistance at the floor code 3 under mismatch | at least 75 | 159.64 | kOhm | tt full_sweep=0 sample 7 | 159.64 | 222.03 | met | extracted leaves |
+| Negative resistance at code 15 under mismatch | at least 500 | 692.06 | kOhm | tt full_sweep=0 sample 7 | 692.06 | 821.89 | met | extracted leaves |
+| Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.6318 |  | tt sample 8 | 0.6318 | 0.97041 | met | extracted leaves |
+| Held amplitude above the threshold at the same offset, after calibration (model) | at least 0 | 20.056 | mV | ff | 20.056 | 43.696 | met | model |
 
-AMP_OK is valid 2.41 ms, 3.05 ms and 1.95 ms after DET_EN rises at tt, ss and ff, with a steady swing 10 mV under the threshold, and at once with one 10 mV over it, while the search takes its first reading 158 cycles, 4.82 ms, after the enable at the shortest wait. The detector's valid-time row holds this within 3.8 ms. The clock frequency rows are the transient's figure less the trapezoidal integrator's warp, which a reference crystal on ideal capacitors in the same transient measures, so the clock bench's figure at tt reads -11.4 ppm where the last revision's read -23.6 ppm, and the run bench's at ss -28.7 ppm where it read -43.6 ppm. The mean offset of XI and XO is now read over whole periods of the clock bench's window, which gives 26.9 mV at ff where the last revision's figure, 23.5 mV, took part of a period (failure note 40).
+AMP_OK is valid 2.45 ms, 3.41 ms and 1.72 ms after DET_EN rises at tt, ss and ff, with a steady swing 10 mV under the threshold, and at once with one 10 mV over it, while the search takes its first reading 158 cycles, 4.82 ms, after the enable at the shortest wait. The detector's valid-time row holds this within 3.8 ms. The clock frequency rows are the transient's figure less the trapezoidal integrator's warp, which a reference crystal on ideal capacitors in the same transient measures.
 
-The stretch row of the settled code misses by 77 ms. The start-up uses the 250 ms wait and needs 16 intervals from the detector's enable (blank, start, 12 down to the floor, 2 up), so it settles at 4.077 s at ss and holds code 5. Stretch rows gate nothing. The valid clock reads 5.0 ms because the record's first 10 ms window already swings past the model squarer's hysteresis. The calibration at each corner gives the codes in the following table, from the same run, which reads as the previous revision's to the table's precision. The held margin is the held amplitude less the threshold at the same offset.
+The stretch row of the settled code misses by 332 ms, where the last revision's missed by 77 ms. The start-up uses the 250 ms wait, and at ss the calibration now holds codes 5 and 6 where it held 4 and 5, since the threshold rose by about 20 mV there with the larger valley follower (failure note 52). Stretch rows gate nothing. The calibration at each corner gives the codes in the following table, from the same run. The held margin is the held amplitude less the threshold at the same offset.
 
 | Corner | Threshold | Sigma | Held code and amplitude, -3 sigma | Held margin | Held code and amplitude, +3 sigma | Held margin | Rneg at the lower code |
 |---|---|---|---|---|---|---|---|
-| tt | 304.5 mV | 8.22 mV | 4, 320.7 mV | 40.9 mV | 5, 363.0 mV | 33.9 mV | 251.8 kOhm |
-| ss | 272.9 mV | 8.11 mV | 4, 280.5 mV | 31.9 mV | 5, 324.7 mV | 27.5 mV | 208.5 kOhm |
-| ff | 355.2 mV | 8.42 mV | 4, 342.1 mV | 12.1 mV | 5, 389.8 mV | 9.3 mV | 307.0 kOhm |
+| tt | 318.8 mV | 7.74 mV | 4, 320.4 mV | 24.8 mV | 5, 362.7 mV | 20.7 mV | 251.4 kOhm |
+| ss | 291.3 mV | 7.56 mV | 5, 312.4 mV | 43.7 mV | 6, 345.1 mV | 31.1 mV | 243.2 kOhm |
+| ff | 357.2 mV | 7.94 mV | 4, 353.4 mV | 20.1 mV | 5, 401.2 mV | 20.2 mV | 325.7 kOhm |
 
-The threshold is the mean of the crossings of a swing ramped up to 500 mV and back down, which lies within a few mV of the level that a steady swing sees (the rows on AMP_OK 5 mV either side of it), and its sigma comes from 30 rising ramps. The power row is measured at code 4, which the model calibration at tt gives with the detector offset at zero. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
+The detector bench's threshold comes from a ramp at 2 mV/ms across the figure of a first, faster ramp, since the comparator lags the faster one by 20 mV to 35 mV, more on the rise (failure note 53). The calibration's threshold above is still the mean of the faster ramp's crossings, which at ff lies about 4 mV above the bench's, and its sigma comes from 30 rising ramps, each read after the enable has settled. The power row is measured at code 4, which the model calibration at tt gives with the detector offset at zero, and reads 0.276 µW where the last revision's read 0.253 µW. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
 
 Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayout and Magic, LVS in Magic and netgen, and one row on the cell alone. The same CI run gave the figures below, all on the extracted layout.
 
@@ -117,9 +120,9 @@ Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayou
 | xo_loadcap | 173.9 µm × 144.9 µm | Ratio of C2 to C1 at 32.768 kHz | 1.9 to 2.1 | 2.0096 | ff |
 | xo_loadcap | | Capacitance from XI to XO at 32.768 kHz | at most 5 fF | 0 fF | every corner |
 | xo_loadcap_unit | 37.9 µm × 31.2 µm | One unit's extracted capacitance against the kit's area and perimeter value | -0.5 % to 0.5 % | 0.257 % | ff |
-| xo_bias | 140.5 µm × 56.5 µm | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | {BIASROW} |
-| xo_detector | 219.5 µm × 90.4 µm | XI swing amplitude at which AMP_OK rises, cell alone | 230 mV to 390 mV | {DETROW} |
-| xo_squarer | 69.6 µm × 101.2 µm | Duty cycle at 200 mV of swing, cell alone | 40 % to 60 % | {SQROW} |
+| xo_bias | 140.5 µm × 56.5 µm | Loop gain of the reference's positive feedback, peak over frequency | at most 0.8 | 0.336 | ss |
+| xo_detector | 219.5 µm × 90.4 µm | XI swing amplitude at which AMP_OK rises, cell alone | 230 mV to 390 mV | 357.4 mV | ff |
+| xo_squarer | 69.6 µm × 101.2 µm | Duty cycle at 200 mV of swing, cell alone | 40 % to 60 % | 52.1 % | ff |
 
 Magic extracts no capacitance at all from XI to XO, since its extraction does not count capacitance to the MIM top plate. The fringe between an XI track and the edge of a neighbouring C2 plate is therefore not counted. By hand it is about 2.9 fF, for the 100 µm of XI track that runs 1.0 µm to 1.2 µm from a C2 plate edge, at the 29 aF/µm that the kit's Magic tech file gives for a metal5 edge 1 µm from a metal3 plate. The M0 transconductance rose from 3.80 µS with the DAC's larger current.
 
@@ -156,8 +159,8 @@ The following table gives how far each parasitic moves the mean error at 500 mV 
 | 0.5 fF from TA to PB | mean error | -2.07 mV | -2.69 mV | -1.59 mV | -0.28 mV | -0.30 mV | -0.28 mV |
 | 0.5 fF from TA to PB | threshold | +0.87 mV | +0.87 mV | +0.89 mV | +0.13 mV | +0.12 mV | +0.15 mV |
 | 0.5 fF from XI to XM | mean error | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV | 0.00 mV |
-| CLK aggressor | mean error | +3.27 mV | +2.76 mV | +3.31 mV | {AG1} |
-| CLK aggressor | threshold | -2.04 mV | -1.95 mV | -2.63 mV | {AG2} |
+| CLK aggressor | mean error | +3.27 mV | +2.76 mV | +3.31 mV | -0.11 mV | -0.18 mV | +0.07 mV |
+| CLK aggressor | threshold | -2.04 mV | -1.95 mV | -2.63 mV | -0.11 mV | +0.10 mV | -0.13 mV |
 
 Each parasitic alone at its budget moves the mean error by at most 1 mV and the threshold by at most 0.5 mV at every corner. At the review's 5 fF, TA alone moves the mean error by 1.09 mV at ss, which is why its budget is the drawn 3 fF. All four parasitics together at their budgets, with TA at 5 fF, move the mean error by -1.50 mV, -1.94 mV and -1.38 mV at tt, ss and ff on the schematic, so the budgets hold one at a time, not all at once. The drawn cell's own parasitics all together, its extraction against the schematic at commit ae9cbc9, move the mean error by -0.57 mV, -0.68 mV and -0.53 mV at tt, ss and ff, and the threshold by +0.29 mV, +0.19 mV and +0.06 mV. XI to XM moves the mean error by nothing, and the ripple at 500 mV from 0.22 mV to 0.28 mV at tt.
 
@@ -249,40 +252,27 @@ A bad value stops a command with a one-line message and writes no file. Long com
 
 ## 5 Continuous integration
 
-`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (xo, xo_pierce, xo_dac, xo_loadcap and xo_loadcap_unit). It passes with an empty HOME.
+`.ci/run` installs the Python packages and any missing Debian tools, builds the netlists, the Verilator library, the OpenVAF model, the layouts and their extracted netlists from source, checks that the committed crystal model is the one `make crystal` writes, runs pytest, prints the detector's extracted couplings against their budgets and `signoff/pending`, and runs `signoff run` on each configuration in `signoff/` (xo, xo_bias, xo_dac, xo_detector, xo_loadcap, xo_loadcap_unit, xo_pierce and xo_squarer). It passes with an empty HOME.
 
-The `.ci/run` of commit 519978e on a clean clone, beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for xo, xo_pierce, xo_dac and xo_loadcap_unit, and in SIGNOFF OPEN for xo_loadcap with only its 'tool:' item open. It took 14.6 minutes of wall time and 97.3 CPU-minutes (user and system time of `time bash .ci/run`, 92.6 and 4.7 minutes) on 8 cores, within the 120 CPU-minutes that the drawn leaves and the second search mode still to come need to stay under 150. The `.ci/run` of commit 450ea0b, the previous revision, on a clean clone on the same host took 32.0 minutes and 144.8 CPU-minutes, where the README of that revision recorded 191.8 and 199.9 CPU-minutes on another host. A second clean-clone run, of commit 86ecf72, which adds only this README, the datasheet, the design review, failure note 41 and a comment in the run bench, gave the same specification table and the same verdicts in 14.4 minutes and 98.2 CPU-minutes. No run on two cores was made for this revision. At 97 CPU-minutes it needs at least 49 minutes there.
+The `.ci/run` of commit ee79bc7 on a clean clone held to two cores (`taskset -c 0,1`), beside a read-only copy of the shared documents and with an empty HOME, ended in SIGNOFF PASS for every configuration but xo_loadcap, which ended in SIGNOFF OPEN with only its 'tool:' item open. It took 79.8 minutes of wall time, within the 120 minutes that a 2-core CI machine allows, and 156.2 CPU-minutes (user and system time of `time`, 151.4 and 4.8 minutes), 6.2 CPU-minutes over the budget of 150. The same run on all 8 cores of this host, of commit 5a5909c, which differs from ee79bc7 only in documents, the datasheet's source labels and a test of them, gave the same verdicts in 26.0 minutes and 167.5 CPU-minutes (162.3 and 5.2). CPU time grows with the load on the host, as the tool notes record for commit 450ea0b (176.7 CPU-minutes on two cores against 210.2 on eight), and both runs are over the budget. The CPU budget is not met in this revision.
 
-The following table gives each bench's share of both runs on this host. A share is the user and system time of every process whose working folder lies in the bench's run folders, read from /proc every half second while the run went on, so processes shorter than that are missed. The sampled shares sum to 142.9 and 94.9 CPU-minutes against the totals of 144.8 and 97.3. Other work shared the host during both runs.
+The previous revision's 97.3 CPU-minutes on 8 cores (commit 519978e) rose mostly because every whole-circuit run now simulates the extracted reference, detector and squarer. Their layouts hold dummy devices, 240 resistor segments where the schematics had 20, and about 1,170 extracted capacitors, and the squarer bench alone ran 35.9 s on the old schematic, 40.2 s on the segmented one and 55.2 s extracted. The detector bench also gained its aggressor case and its slow threshold ramps. The following table gives each bench's share of the three runs. A share is the user and system time of every process whose working folder lies in the bench's run folders, read from /proc every half second while the run went on, so processes shorter than that are missed.
 
-| Bench | Runs | Commit 450ea0b (CPU-min) | Commit 519978e (CPU-min) |
-|---|---|---|---|
-| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 37.1 | 35.6 |
-| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 31.2 | 16.1 |
-| run | 3 | 34.9 | 14.9 |
-| ripple | 6 (3 corners, 3 at 200 mV) | 18.4 | 10.3 |
-| power | 1 (model calibration, then the transistors) | 8.8 | 6.7 |
-| startup | 1 | 2.9 | 2.1 |
-| zin | 33 (3 corners, 30 short mismatch samples) | 1.8 | 1.7 |
-| flow | 1 | 1.6 | 1.5 |
-| detector | 3 | 1.0 | 1.4 |
-| dac, model, logic, squarer_start, reference_start, reference_loop | 41 | 1.7 | 1.6 |
-| planted faults | 4 in xo, 2 in xo_loadcap | 1.4 | 1.5 |
-| build, pytest and the drawn cells' sign-offs | | 1.9 | 1.7 |
-
-The cuts took the cost of simulating and kept every row, corner, sample count, planted fault and limit. Each deck or command says what was cut and gives the figures before and after at the corner where each row is tightest, and none moved by a tenth of its margin to its limit. The frequency figures of the clock, run and ripple benches first had the trapezoidal integrator's warp taken out (design review, finding E5). A second bench crystal on ideal capacitors, a measurement reference beside the circuit, rings in the same transient with the same time steps, and its offset from its exact ring frequency is subtracted from the circuit's figure. The decks print the raw figure and the warp beside the corrected one. The corrected clock figure at tt reads -13.70, -13.79 and -13.26 ppm with 50 ns, 100 ns and 200 ns steps, where the raw one moves from -22.11 ppm to -137.63 ppm, and the run bench's at ss reads -33.40 ppm with its old steps and -29.01 ppm with its new ones, within the 8 ppm spread of its own window. The following table gives the cuts, in CPU time of one `signoff sim` with one core on this host before and after.
-
-| Bench | Runs measured | Before (s) | After (s) | Cut |
+| Bench | Runs | Commit 519978e, 8 cores (CPU-min) | Commit 5a5909c, 8 cores (CPU-min) | Commit ee79bc7, 2 cores (CPU-min) |
 |---|---|---|---|---|
-| clock | tt and tt at 200 mV | 173.6 | 91.5 | 200 ns steps, the feedback resistor's gate started at its mean, window from 0.8 ms |
-| clock | ff and ff at 200 mV | 173.8 | 96.8 | as above |
-| clock | mismatch sample 27 | 38.6 | 20.6 | 200 ns steps, window from 0.5 ms |
-| run | ss | 686 | 265 | 200 ns steps, reltol 1e-3 until SETTLED and 1e-4 after it |
-| ripple | ff and ff at 200 mV | 344.0 | 194.3 | 200 ns steps, the gate started at its mean, ripple from 0.4 ms, window from 0.5 ms |
-| power | tt | 464 | 370 | transistor transient to 3 ms with its window from 2 ms, at reltol 1e-3 |
-| model fit | ff, core blocks | 29 to 43 | 8.5 | M0's sweep in a deck of its own, away from the analog top's gmin stepping |
-
-The run bench was first lengthened from 17 ms to 19.9 ms, since the blank of at least 128 cycles after each enable moves SETTLED from 15.7 ms to 18.62 ms, and its figure before the cut is from that length. Its tolerance changes at a stop inside the netlist's own transient, which ngspice 45 applies on resume and ignores under a `tran` command, and `tests/test_resume.py` fails if either changes. The calibration's model runs were left at 50 points per cycle. At 25 to 45 points per cycle the calibration at ff with the offset at +3 sigma held code 6 instead of 5, because the model's detector trips 3.9 mV later at 50 points per cycle than at a converged step, so its AMP_OK at the deciding reading lies within about 0.5 mV of amplitude of the logic's input threshold. The detector's mismatch set keeps its 2 us steps, since 2.5 us moved the offsets by 0.15 mV. Model runs use reltol 1e-2, which gave the same walk of codes and a held amplitude within 1.5 mV of reltol 1e-3.
+| calibrate | 3 (detector mismatch set of 30, two model calibrations) | 35.6 | 48.0 | 40.5 |
+| run | 3 | 14.9 | 29.8 | 31.7 |
+| clock | 36 (3 corners, 3 at 200 mV, 30 mismatch samples) | 16.1 | 30.1 | 27.1 |
+| ripple | 6 (3 corners, 3 at 200 mV) | 10.3 | 20.2 | 18.6 |
+| power | 1 (model calibration, then the transistors) | 6.7 | 9.5 | 8.3 |
+| detector | 3 | 1.4 | 9.2 | 9.5 |
+| startup | 1 | 2.1 | 3.4 | 3.2 |
+| zin | 33 (3 corners, 30 short mismatch samples) | 1.7 | 3.0 | 2.7 |
+| flow | 1 | 1.5 | 1.5 | 1.4 |
+| dac, model, logic, squarer_start, reference_start, reference_loop | 44 | 1.6 | 3.0 | 2.9 |
+| planted faults | 3 in xo, 2 in xo_loadcap, 1 in xo_detector | 1.5 | 1.2 | 1.5 |
+| build, pytest and the drawn cells' sign-offs |  | 1.7 | 5.9 | 6.2 |
+| sum of the shares | | 94.9 | 164.9 | 153.8 |
 
 ## 6 Documents
 
