@@ -2,18 +2,14 @@
 # test_detector_layout.py  detector couplings and tracks over its plates
 # ============================================================================
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from quartz.couplings import BUDGETS, NETLIST, couplings
 
-ROOT    = Path(__file__).resolve().parent.parent
-SCRIPT  = ROOT / "layout" / "xo_detector.tcl"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+ROOT = Path(__file__).resolve().parent.parent
+GDS  = ROOT / "build" / "layout" / "xo_detector.gds"
 
 # SKY130 GDS layers, from locali up to metal4, and the MIM top plate
 CONDUCTORS = {
@@ -29,21 +25,6 @@ CONDUCTORS = {
 }
 LABELS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 CAPM   = (89, 44)
-
-
-def draw(folder):
-    magic = shutil.which("magic")
-    if magic is None:
-        pytest.fail("magic is not installed")
-    if not MAGICRC.is_file():
-        pytest.fail(f"no Magic startup file at {MAGICRC}")
-    drawn = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(SCRIPT)],
-                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=300)
-    gds = folder / "xo_detector.gds"
-    if drawn.returncode != 0 or not gds.is_file():
-        pytest.fail(f"Magic did not draw xo_detector:\n{drawn.stdout[-2000:]}\n{drawn.stderr[-2000:]}")
-    return gds
 
 
 def load(gds):
@@ -94,8 +75,10 @@ def over_plates(layout):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    return draw(tmp_path_factory.mktemp("xo_detector"))
+def drawn():
+    if not GDS.is_file():
+        pytest.fail(f"no drawn detector at {GDS}; run make layout-gds")
+    return GDS
 
 
 def test_extracted_couplings_within_budget():
