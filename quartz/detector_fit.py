@@ -25,6 +25,8 @@ DROOP_WINDOW = (6.005e-3, 6.025e-3)
 # enable at the shortest wait (4.82 ms).
 ZERO_AT      = 4.9           # ms, AMP_OK at zero swing
 RAMP_FROM    = 5.0           # ms, start of the 8 ms ramp to 500 mV
+RAMP_TOP     = RAMP_FROM + 8.5   # ms, the ramp's end and 0.5 ms at 500 mV
+RAMP_END     = RAMP_TOP + 8.0    # ms, back at zero when ramped both ways
 
 
 def detector_lines(setup, swing_lines, mismatch_seed=None):
@@ -57,11 +59,11 @@ def threshold_run(setup, seed=None, both_ways=False):
     """
     name = "detector_nominal" if seed is None else f"detector_seed{seed}"
     ramp = f"min(max((time - {RAMP_FROM}m) / 8m, 0), 1)"
-    stop = f"{RAMP_FROM + 8.5}m"
+    stop = f"{RAMP_TOP}m"
     if both_ways:
         ramp = (f"min(max((time - {RAMP_FROM}m) / 8m, 0), "
-                f"min(max(({RAMP_FROM + 16.5}m - time) / 8m, 0), 1))")
-        stop = f"{RAMP_FROM + 16.5}m"
+                f"min(max(({RAMP_END}m - time) / 8m, 0), 1))")
+        stop = f"{RAMP_END}m"
     swing = [
         "vdet  det_s  0      pulse(0 {vdd} 50u 2n 2n 1 2)",
         "rdet  det_s  det_a  10k",
@@ -77,13 +79,13 @@ def threshold_run(setup, seed=None, both_ways=False):
         f"meas tran supply   find v(vdd) at={ZERO_AT}m",
         "let half = supply / 2",
         f"meas tran ok_zero  find v(amp_b) at={ZERO_AT}m",
-        f"meas tran ok_full  find v(amp_b) at={RAMP_FROM + 8.5}m",
+        f"meas tran ok_full  find v(amp_b) at={RAMP_TOP}m",
         f"meas tran trip     when v(amp_b)=half rise=1 from={RAMP_FROM}m",
         "meas tran swing_at find v(swing) at=trip",
     ]
     if both_ways:
         control += [
-            f"meas tran trip_down  when v(amp_b)=half fall=1 from={RAMP_FROM + 8.5}m",
+            f"meas tran trip_down  when v(amp_b)=half fall=1 from={RAMP_TOP}m",
             "meas tran swing_down find v(swing) at=trip_down",
             "let swing_at = (swing_at + swing_down) / 2",
         ]
