@@ -206,9 +206,13 @@ devices with the high supply and hot, as the following table gives.
 The negative resistance and the effective load capacitance are read with the
 motional arm removed and C0 and the strays kept. An AC current is driven
 between XI and XO, Z = V/I is read at 32.768 kHz, the negative resistance is
-−Re(Z) and the load capacitance is −1/(ω·Im(Z)) − C0. The Source column says
-whether a figure comes from the model or from the extracted layouts of the
-six leaf cells, whose parasitics are capacitance only.
+−Re(Z) and the load capacitance is −1/(ω·Im(Z)) − C0. The supply shift is
+the frequency at 1.62 V less the frequency at 1.98 V, so a negative figure
+means that the frequency rises with the supply. The supply power is that of
+the analog macro xo_analog alone, and the search logic's power is not
+included. The Source column says whether a figure comes from the model or
+from the extracted layouts of the six leaf cells, whose parasitics are
+capacitance only.
 
 .. include:: datasheet/characteristics.rst
 

@@ -99,7 +99,7 @@ The table below is the specification table (build/signoff/xo/spec/table.md) of t
 | Smallest DAC step from code 3 to 15, in mean steps, under mismatch | at least 0 | 0.6318 |  | tt sample 8 | 0.6318 | 0.97041 | met | extracted leaves |
 | Held amplitude above the threshold at the same offset, after calibration (model) | at least 0 | 20.056 | mV | ff | 20.056 | 43.696 | met | model |
 
-AMP_OK is valid 2.45 ms, 3.41 ms and 1.72 ms after DET_EN rises at tt, ss and ff, with a steady swing 10 mV under the threshold, and at once with one 10 mV over it, while the search takes its first reading 158 cycles, 4.82 ms, after the enable at the shortest wait. The detector's valid-time row holds this within 3.8 ms. The clock frequency rows are the transient's figure less the trapezoidal integrator's warp, which a reference crystal on ideal capacitors in the same transient measures.
+AMP_OK is valid 2.45 ms, 3.41 ms and 1.72 ms after DET_EN rises at tt, ss and ff, with a steady swing 10 mV under the threshold, and at once with one 10 mV over it, while the search takes its first reading 158 cycles, 4.82 ms, after the enable at the shortest wait. The detector's valid-time row holds this within 3.8 ms. The clock frequency rows are the transient's figure less the trapezoidal integrator's warp, which a reference crystal on ideal capacitors in the same transient measures. The supply shift is the frequency at 1.62 V less the frequency at 1.98 V, so a negative figure means that the frequency rises with the supply.
 
 The stretch row of the settled code misses by 332 ms, where the last revision's missed by 77 ms. The start-up uses the 250 ms wait, and at ss the calibration now holds codes 5 and 6 where it held 4 and 5, since the threshold rose by about 20 mV there with the larger valley follower (failure note 52). Stretch rows gate nothing. The calibration at each corner gives the codes in the following table, from the same run. The held margin is the held amplitude less the threshold at the same offset.
 
@@ -109,7 +109,7 @@ The stretch row of the settled code misses by 332 ms, where the last revision's 
 | ss | 291.3 mV | 7.56 mV | 5, 312.4 mV | 43.7 mV | 6, 345.1 mV | 31.1 mV | 243.2 kOhm |
 | ff | 357.2 mV | 7.94 mV | 4, 353.4 mV | 20.1 mV | 5, 401.2 mV | 20.2 mV | 325.7 kOhm |
 
-The detector bench's threshold comes from a ramp at 2 mV/ms across the figure of a first, faster ramp, since the comparator lags the faster one by 20 mV to 35 mV, more on the rise (failure note 53). The calibration's threshold above is still the mean of the faster ramp's crossings, which at ff lies about 4 mV above the bench's, and its sigma comes from 30 rising ramps, each read after the enable has settled. The power row is measured at code 4, which the model calibration at tt gives with the detector offset at zero, and reads 0.276 µW where the last revision's read 0.253 µW. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
+The detector bench's threshold comes from a ramp at 2 mV/ms across the figure of a first, faster ramp, since the comparator lags the faster one by 20 mV to 35 mV, more on the rise (failure note 53). The calibration's threshold above is still the mean of the faster ramp's crossings, which at ff lies about 4 mV above the bench's, and its sigma comes from 30 rising ramps, each read after the enable has settled. The power row is measured at code 4, which the model calibration at tt gives with the detector offset at zero, and reads 0.276 µW where the last revision's read 0.253 µW. The supply power is that of the analog macro xo_analog alone, and the search logic's power is not included. The datasheet (`doc/datasheet.rst`) holds these figures with its plots, regenerated from this run by `make datasheet`.
 
 Each drawn cell also has a sign-off of its own (kind analog), with DRC in KLayout and Magic, LVS in Magic and netgen, and one row on the cell alone. The same CI run gave the figures below, all on the extracted layout.
 
